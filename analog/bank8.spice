@@ -37,8 +37,20 @@ Cbias_tail   VB_TAIL_FAR AVSS 2p
 Cbias_cs     VB_CS_FAR   AVSS 2p
 Cbias_vref   VREF_FAR    AVSS 2p
 
-* Cr in series with the X node of the 248 columns not simulated
-Xramp_load ramp_2 AVSS sky130_fd_pr__cap_mim_m3_1 W=115 L=115 mult=1 m=1
+* Ramp load of the 248 columns not simulated: Cr in series with the rest
+* of X (Cs and the comparator input), since X floats from AZ off onwards.
+* Rx_idle only gives the lumped X a DC level.
+Xcr_idle   ramp_2 x_idle sky130_fd_pr__cap_mim_m3_1 W=155 L=155 mult=1 m=1
+Xcs_idle   x_idle AVSS   sky130_fd_pr__cap_mim_m3_1 W=155 L=155 mult=1 m=1
+Cgate_idle x_idle AVSS   12.4p
+Rx_idle    x_idle AVSS   1g
+
+* Control lines: 14 mm of wire and the local driver inputs of 248 columns
+Cline_pre  PRE  AVSS 7.5p
+Cline_az   AZ   AVSS 3.4p
+Cline_azb  AZB  AVSS 3.4p
+Cline_smp  SMP  AVSS 3.4p
+Cline_smpb SMPB AVSS 3.4p
 
 * eight columns at the far end
 Xcol0 COL0 RAMP_FAR VBN_FAR VCAS_FAR PRE VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB AZ AZB CMPO0 VDD_FAR VSS_FAR column
