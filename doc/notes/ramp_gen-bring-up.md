@@ -2,107 +2,139 @@
 
 ## 1. Design
 
-The trimmed current IRAMP is integrated on C_int (20 pF, four 5 pF cap_mim_m3_1
-units) placed from RAMP back to the inverting input of a two-stage Miller
-amplifier. The first stage is an NMOS pair (W=40 L=2) with a 10 uA tail mirrored
-from VB_OP and an LVT PMOS mirror. The second stage is an LVT PMOS common source
-(W=160 L=1) on a 100 uA NMOS sink (W=960 L=3). The sink is biased from a local
-5 uA diode at an eighth of the current density of the VB_OP diode, so that it
-stays saturated with RAMP at 0.15 V. Compensation is Cc = 4 pF (MIM) in series
-with Rz of about 7 kohm (res_high_po). A transmission gate shorts C_int while
-RRST is high, and two more select VRS_AZ (PED low) or VRS (PED high) for the
-non-inverting input. Every gate is driven by the block's own inverters.
+The trimmed current IRAMP is integrated on C_int (20 pF, four 5 pF cap_mim_m3_1 units) placed
+from RAMP back to the inverting input of a two-stage Miller amplifier. The first stage is an
+NMOS pair (W=40 L=2) with a 10 uA tail mirrored from VB_OP and an LVT PMOS mirror. The second
+stage is an LVT PMOS common source (W=160 L=1) on a 100 uA NMOS sink (W=960 L=3). The sink is
+biased from a local 5 uA diode at an eighth of the current density of the VB_OP diode, so that
+it stays saturated near the bottom of the span. Compensation is Cc = 4 pF (MIM) in series with
+Rz of about 7 kohm (res_high_po). A transmission gate shorts C_int while RRST is high, and two
+more select VRS_AZ (PED low) or VRS (PED high) for the non-inverting input. Every gate is
+driven by the block's own inverters.
+
+The lead from IRAMP to the inverting gate passes through Rtest, a 1 um link of
+res_generic_m1 (about 1 ohm). It is the loop's test point: the stability testbench opens it
+and injects across its two ends, so the netlist is simulated exactly as it is drawn.
 
 The ports and their levels are listed below.
 
-| Port   | Meaning                                         | DC level |
-|--------|-------------------------------------------------|----------|
-| IRAMP  | summing node, the trimmed current flows in      | VRS + 11 mV while ramping, about VRS in reset |
-| VRS    | ramp start reference                            | 1.20 V |
-| VRS_AZ | reference during auto-zero                      | 1.184 V |
-| RRST   | reset, high shorts C_int                        | logic |
-| RRSTB  | complement of RRST                              | logic |
-| PED    | high selects VRS, low selects VRS_AZ            | logic |
-| VB_OP  | gate of a diode nfet_01v8 W=4 L=1 at 10 uA      | 0.68-0.76 V |
-| RAMP   | ramp output to the 256 columns                  | reference - 5 to 12 mV in reset, then falls at 160 mV/us |
-| VDD    | analog supply                                   | 1.62-1.98 V |
-| VSS    | analog ground                                   | 0 V |
+| Port   | Function                                      | Level |
+|--------|-----------------------------------------------|-------|
+| IRAMP  | summing node, the trimmed current flows in    | about VRS |
+| VRS    | ramp start reference                          | 1.2 V nominal |
+| VRS_AZ | reference during auto-zero                    | VRS - 16 mV |
+| RRST   | reset, high shorts C_int                      | logic |
+| RRSTB  | complement of RRST                            | logic |
+| PED    | high selects VRS, low selects VRS_AZ          | logic |
+| VB_OP  | gate of a diode nfet_01v8 W=4 L=1 at 10 uA    | bias |
+| RAMP   | ramp to the 256 columns                       | falls at 160 mV/us from VRS |
+| VDD    | analog supply                                 | 1.62 to 1.98 V |
+| VSS    | analog ground                                 | 0 V |
 
-## 2. Results
+## 2. Testbenches
 
-The testbenches are benches/ramp_stb.sp and benches/ramp_tran.sp, with the
-bench bias and column load in benches/lib/ramp_bias.spice. The loop gain is
-taken at the gate of XMinm by Middlebrook's double injection, in two
-reset cases (X held by auto-zero, 51 pF of Cr; X floating) and three ramping
-cases (RAMP at 1.15, 0.675 and 0.15 V). A known two-pole loop beside them is
-measured with the same probe, and its phase margin must match the closed-form
-answer within 0.5 deg (it reads -0.015 deg). The table below gives the
-schematic figures at each corner.
+Both testbenches bias ramp_gen from bias_gen at trim code 16, fed from the board reference
+(board_iref, 10 uA from 1 Mohm and 2 pF). benches/lib/ramp_bias.spice holds this bias and the
+column load: 256 Cr units on 14 mm of wire (700 ohm, 2.8 pF) in four sections, with X held to
+ground during auto-zero or floating on Cs and the comparator input after it.
 
-| Figure                       | tt     | slow_cold | fast_hot |
-|------------------------------|--------|-----------|----------|
-| phase_margin_deg             | 74.5   | 82.5      | 67.4     |
-| pm_reset_deg                 | 74.5   | 82.5      | 67.4     |
-| pm_ramp_deg                  | 81.9   | 88.8      | 75.1     |
-| ugf_reset_mhz                | 2.88   | 2.95      | 2.82     |
-| ugf_ramp_mhz                 | 3.03   | 3.38      | 3.29     |
-| dc_gain_db (ramp span, min)  | 67.6   | 68.5      | 63.9     |
-| slope_mv_per_us (3.2 uA)     | 162.9  | 144.8     | 184.6    |
-| start_v                      | 1.193  | 1.189     | 1.195    |
-| end_v                        | 0.133  | 0.247     | 0.015    |
-| max_dev_mv                   | 0.62   | 0.08      | 19.4     |
-| supply_ua (ramping)          | 112.0  | 103.5     | 115.7    |
-| reset_supply_ua              | 123.6  | 114.1     | 131.8    |
-| trimmed_slope_mv_per_us      | 159.9  | 159.3     | 160.5    |
-| trimmed_end_v                | 0.152  | 0.151     | 0.152    |
-| trimmed_max_dev_mv           | 0.40   | 0.29      | 0.62     |
+benches/ramp_stb.sp opens Rtest with `alter` and bridges it with a voltage probe. The loop gain
+comes from voltage and current injection (Tian's combination) in two reset cases (X held,
+X floating) and three ramping cases (RAMP at VRS - 0.05 V, VRS - 0.525 V and VRS - 1.05 V, the
+bottom of the span). A 10 kH choke with a level shift sets the ramping operating point and is
+open around the crossover. phase_margin_deg is the worse of reset and ramping. A known two-pole
+loop beside them is measured the same way, and the margin is set to 0 when its error exceeds
+0.5 degrees or when a test point did not open.
 
-The slope is printed as a positive rate of fall. At 3.2 uA the slope follows the
-MIM corner (C_int +11.5% at slow_cold, -11% at fast_hot), so at fast_hot the
-untrimmed ramp reaches the bottom rail before 6.55 us and max_dev_mv there
-measures the clipping. The trimmed copy sets the current for exactly
-160 mV/us on the corner's C_int. Its deviation is largest in the last 300 ns of
-the span, where the output stage's gain falls with RAMP near 0.15 V. The
-crossings fast_hot at 1.62 V (phase margin 67.1 deg, trimmed deviation 0.62 mV)
-and slow_cold at 1.98 V (83.7 deg, 0.31 mV) were run once. Opposite process and
-passive corners were not run.
+benches/ramp_tran.sp runs one row from count 0 with PED, RRST, RRSTB and the trim bits driven by
+sky130_fd_sc_hd__buf_2 cells and the supply fed through 1 ohm and 1 nH to 1 nF. PED rises at
+count 512 and RRST falls at count 680. The line is fitted over counts 704 to 1727.
+A second run uses the trim code that brings the first run's slope nearest 160 mV/us
+(1.3 % a code), as the trim would at that corner.
 
-## 3. Failures met
+## 3. Results
 
-**Input pair in triode.** With a standard pfet_01v8 mirror (W=4 L=2 at 5 uA)
-the mirror diode needed Vsg = 1.28 V at tt, so its drain sat at 0.52 V, level
-with the tail, and the loop gain read 31 dB (ramp_stb at tt). The mirror and the
-output PMOS are now pfet_01v8_lvt, which puts the mirror node at 1.03 V at tt and
-0.72 V at slow_cold.
+The following table gives the schematic figures of ramp_stb at each corner.
 
-**Wrong crossing in the ramping loop gain.** The choke that gives C_int its DC
-path resonates with C_int, and with 1 MH the notch at 35 Hz was taken as the
-unity-gain crossing (ugf of 34 Hz, ramp_stb at tt). The choke is now 10 kH and the
-crossing is the last falling one.
+| Figure               | tt    | slow_cold | fast_hot |
+|----------------------|-------|-----------|----------|
+| phase_margin_deg     | 72.9  | 80.3      | 65.8     |
+| pm_reset_held_deg    | 72.9  | 80.3      | 65.8     |
+| pm_reset_float_deg   | 82.1  | 89.7      | 74.5     |
+| pm_ramp_deg          | 80.1  | 86.6      | 74.4     |
+| ugf_reset_mhz        | 2.78  | 2.85      | 2.74     |
+| ugf_ramp_mhz         | 2.89  | 3.38      | 3.22     |
+| dc_gain_db           | 67.2  | 70.5      | 50.9     |
+| ramp_bottom_v        | 0.146 | 0.195     | 0.092    |
+| probe_error_deg      | -0.015 | -0.015   | -0.015   |
 
-**Ramp bends at the bottom of the span.** The first sink (W=40 L=1 straight
-from VB_OP) left saturation near 0.15 V and the end of the span deviated by
-3.4 mV (ramp_tran at tt). The deviation follows the output stage's gain, which
-sets how fast n1 must move and so how much of the Cc current changes. The sink
-now runs at an eighth of the current density with L = 3, and the output PMOS
-has four times the W/L, which brought the end deviation to about 0.6 mV.
+The worst margin is always in reset with X held, where 51 pF of Cr loads RAMP directly. The
+specification's limit of 55 degrees is met at every corner. dc_gain_db is the lowest loop
+gain of the three ramping cases, which is always the bottom of the span.
 
-**Start transient.** With Cc = 6.7 pF the unity-gain frequency was 2.1 MHz,
-and 150 ns after RRST falls the ramp was still 1.2 mV off its line (ramp_tran
-at tt). Cc is now 4 pF and Rz was raised to about 7 kohm to keep the phase
-margin, which left the start error at about 0.3 mV.
+The following table gives the schematic figures of ramp_tran at each corner.
 
-**Sink out of the model's range.** A single sink of W=1200 exceeds the
-1.01 mm width limit of the nfet_01v8 model bins when ngspice runs without the
-HSPICE compatibility mode. The sink is now W=960.
+| Figure                   | tt     | slow_cold | fast_hot |
+|--------------------------|--------|-----------|----------|
+| slope_mv_per_us          | 160.65 | 142.94    | 180.35   |
+| start_v                  | 1.189  | 1.236     | 1.137    |
+| end_v                    | 0.143  | 0.305     | 0.004    |
+| max_dev_mv               | 0.50   | 0.22      | 45.5     |
+| supply_ua                | 113.2  | 104.0     | 114.5    |
+| reset_supply_ua          | 124.3  | 114.3     | 133.4    |
+| bias_supply_ua           | 60.2   | 59.6      | 61.0     |
+| ramp_bias_uw             | 312    | 265       | 347      |
+| trimmed_code             | 16     | 25        | 7        |
+| trimmed_slope_mv_per_us  | 160.65 | 159.64    | 160.88   |
+| trimmed_end_v            | 0.143  | 0.196     | 0.092    |
+| trimmed_max_dev_mv       | 0.50   | 0.26      | 1.99     |
 
-**ngspice shell lines.** The stability bench edits its netlist with sed through
-ngspice's `shell`, which drops quotes, turns commas into spaces and treats `>`
-as its own redirection. The sed scripts therefore use no spaces, commas or
-redirections, and edit copies in place.
+The slope at code 16 follows the MIM corner (C_int high at slow_cold, low at fast_hot). At
+fast_hot the untrimmed ramp reaches the bottom rail before count 1727, so max_dev_mv there
+measures the clipping. Ramp and bias draw 312 uW at tt, inside the 400 uW of the specification.
 
-## 4. Open items
+## 4. Span and headroom
 
-The bench ramp_tran is not listed in signoff/reaslope.toml, and the figures
-above came from a private configuration that lists both benches. The stability
-bench depends on signoff's run folder holding cells.spice and run.sp.
+The ramp must fall through 24 + 1024 counts, 1.048 V at 160 mV/us, from VRS. With VRS at 1.2 V
+it ends at 0.152 V. At slow_cold VRS is 1.236 V, so the trimmed ramp ends at 0.196 V with a loop
+gain of 70.5 dB there, and the 0.15 V floor itself is not reached at 1.62 V. To check the floor,
+ramp_stb was run once at slow_cold with the level shifts of the middle and bottom cases set to
+1.13 V and 1.1 V (RAMP at 0.115 V and 0.145 V). The loop gain read 64.4 dB and 67.9 dB. That
+variant of the deck was not kept.
+
+An untrimmed ramp up to 20 % steep falls 1.258 V over the same counts and cannot stay above the
+floor. It reaches 0.15 V after about 870 counts of 1.2 mV, near code 850, so inputs up to about
+0.84 V convert before it clips. The untrimmed bench levels stop at 0.8 V, which stays inside.
+The fast_hot run at code 16 (180 mV/us, 12.7 % steep) shows this clipping.
+
+At fast_hot the span is not met. See ramp_gen-span-bottom.md.
+
+## 5. Failures met
+
+**Input pair in triode.** With a standard pfet_01v8 mirror (W=4 L=2 at 5 uA) the mirror diode
+needed about 1.28 V of Vsg at tt, so its drain sat level with the tail and the loop gain
+fell to about 31 dB. The mirror and the output PMOS are now pfet_01v8_lvt.
+
+**Wrong crossing in the ramping loop gain.** The choke that gives C_int its DC path resonates
+with C_int. With 1 MH the notch at 35 Hz was taken as the crossover. The choke is now 10 kH
+and the crossover is the last falling one.
+
+**Ramp bends at the bottom of the span.** A first sink (W=40 L=1 straight from VB_OP) left
+saturation near 0.15 V and the end of the span deviated by several mV at tt. The sink now runs
+at an eighth of the current density with L = 3, and the output PMOS has four times the W/L.
+
+**Start transient.** With Cc = 6.7 pF the crossover was near 2 MHz and the ramp was still
+more than 1 mV off its line 150 ns after RRST fell. Cc is now 4 pF and Rz was raised to about
+7 kohm to keep the margin.
+
+**Sink out of the model's range.** A single sink of W=1200 exceeds the width limit of the
+nfet_01v8 model bins. The sink is now W=960.
+
+**Loop break by editing the netlist.** The first stability testbench split the inverting gate
+by copying and editing the simulated netlist from inside ngspice, so the cell under test was
+not the one in the repository. Rtest now provides the break inside the cell.
+
+## 6. Not run
+
+The crossings fast_hot at 1.62 V and slow_cold at 1.98 V, and opposite process and passive
+corners, were not run with these testbenches. No mismatch samples were run.
