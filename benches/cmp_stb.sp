@@ -24,12 +24,15 @@ vref0 vref0 0 dc 0.9 ac 1
 rref  vref0 vref 1k
 
 * ---------------------------------------------------------------------------
-* auto-zero and sample both on; Cs and Cr to AC ground
+* auto-zero and sample both on, Cs and Cr to AC ground
 * ---------------------------------------------------------------------------
-vsmp  smp  0 {vdd}
-vsmpb smpb 0 0
-vaz   az   0 {vdd}
-vazb  azb  0 0
+vlogic vlog   0 {vdd}
+vhigh  high_l 0 {vdd}
+vlow   low_l  0 0
+Xdsmp  high_l 0 0 vlog vlog smp  sky130_fd_sc_hd__buf_2
+Xdsmpb low_l  0 0 vlog vlog smpb sky130_fd_sc_hd__buf_2
+Xdaz   high_l 0 0 vlog vlog az   sky130_fd_sc_hd__buf_2
+Xdazb  low_l  0 0 vlog vlog azb  sky130_fd_sc_hd__buf_2
 vcol  col0  0 1.0
 rcol  col0  col 5.9k
 ccol  col   0 33.8p
@@ -39,15 +42,16 @@ rramp ramp0 ramp 1k
 Xcds col ramp x col_cds
 Xsb  vb_tail vb_cs vref smp smpb vbth vbch vrefh bench 0 col_sbias
 Xcmp x vrefh vbth vbch az azb cmpo vddc 0 col_cmp
+Cwx  x 0 2f
 XLp latb cmpo bench bench sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLn latb cmpo 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
 .control
 set num_threads=1
-save all @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xcmp.xm3.msky130_fd_pr__pfet_01v8_lvt[gm]
+save all @m.xcmp.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xcmp.xm3.msky130_fd_pr__pfet_01v8_lvt[gm]
 op
-let gm1_us = 1e6*@m.xcmp.xm1.msky130_fd_pr__nfet_01v8[gm]
-let gm3_over_gm1 = @m.xcmp.xm3.msky130_fd_pr__pfet_01v8_lvt[gm]/@m.xcmp.xm1.msky130_fd_pr__nfet_01v8[gm]
+let gm1_us = 1e6*@m.xcmp.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm3_over_gm1 = @m.xcmp.xm3.msky130_fd_pr__pfet_01v8_lvt[gm]/@m.xcmp.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
 let x_dc = v(x)
 let vrefh_dc = v(vrefh)
 print x_dc vrefh_dc gm1_us gm3_over_gm1

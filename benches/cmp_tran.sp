@@ -1,6 +1,6 @@
 cmp_tran: one column's comparator path over a row
 * ---------------------------------------------------------------------------
-* cmp_tran.sp: comparator delay, supply and offset over one row
+* cmp_tran.sp: comparator delay, supply, offset and control lines
 * ---------------------------------------------------------------------------
 .include ../analog/col_cds.spice
 .include ../analog/col_sbias.spice
@@ -21,6 +21,7 @@ cmp_tran: one column's comparator path over a row
 * supplies, bench biases
 * ---------------------------------------------------------------------------
 vbench bench 0 {vdd}
+vlogic vlog  0 {vdd}
 vcmp   vddc  0 {vdd}
 vsbias vdds  0 {vdd}
 itail bench vb_tail 5u
@@ -39,10 +40,14 @@ rref  vref0 vref 1k
 .param t488 = {tstart+488*tcount}
 .param t504 = {tstart+504*tcount}
 .param t512 = {tstart+512*tcount}
-vsmp  smp  0 pwl(0 {vdd} 0.7u {vdd} {0.7u+tedge} 0 {t48} 0 {t48+tedge} {vdd} {t488} {vdd} {t488+tedge} 0)
-vsmpb smpb 0 pwl(0 0 0.7u 0 {0.7u+tedge} {vdd} {t48} {vdd} {t48+tedge} 0 {t488} 0 {t488+tedge} {vdd})
-vaz   az   0 pwl(0 {vdd} 0.8u {vdd} {0.8u+tedge} 0 {t48} 0 {t48+tedge} {vdd} {t504} {vdd} {t504+tedge} 0)
-vazb  azb  0 pwl(0 0 0.8u 0 {0.8u+tedge} {vdd} {t48} {vdd} {t48+tedge} 0 {t504} 0 {t504+tedge} {vdd})
+vsmp_l  smp_l  0 pwl(0 {vdd} 0.7u {vdd} {0.7u+tedge} 0 {t48} 0 {t48+tedge} {vdd} {t488} {vdd} {t488+tedge} 0)
+vsmpb_l smpb_l 0 pwl(0 0 0.7u 0 {0.7u+tedge} {vdd} {t48} {vdd} {t48+tedge} 0 {t488} 0 {t488+tedge} {vdd})
+vaz_l   az_l   0 pwl(0 {vdd} 0.8u {vdd} {0.8u+tedge} 0 {t48} 0 {t48+tedge} {vdd} {t504} {vdd} {t504+tedge} 0)
+vazb_l  azb_l  0 pwl(0 0 0.8u 0 {0.8u+tedge} {vdd} {t48} {vdd} {t48+tedge} 0 {t504} 0 {t504+tedge} {vdd})
+Xdsmp  smp_l  0 0 vlog vlog smp  sky130_fd_sc_hd__buf_2
+Xdsmpb smpb_l 0 0 vlog vlog smpb sky130_fd_sc_hd__buf_2
+Xdaz   az_l   0 0 vlog vlog az   sky130_fd_sc_hd__buf_2
+Xdazb  azb_l  0 0 vlog vlog azb  sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------------------
 * column: pixel level through the panel line, reset step at count 512
@@ -61,31 +66,57 @@ vramp ramp0 0 pwl(0 {vrs_az} {t512} {vrs_az} {t512+tedge} {vrs}
 rramp ramp0 ramp 1k
 
 * ---------------------------------------------------------------------------
-* column under test, latch input as its load
+* column under test, bank wiring on X and COL, latch input as its load
 * ---------------------------------------------------------------------------
 Xcds col ramp x col_cds
 Xsb  vb_tail vb_cs vref smp smpb vbth vbch vrefh vdds 0 col_sbias
 Xcmp x vrefh vbth vbch az azb cmpo vddc 0 col_cmp
+Cwx   x   0 2f
+Cwcol col 0 15f
 XLp latb cmpo bench bench sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLn latb cmpo 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
+* ---------------------------------------------------------------------------
+* control lines through 50 kohm
+* ---------------------------------------------------------------------------
+* A second column, on its own, has AZ and SMP driven through 50 kohm from a
+* logic edge: a block whose driver feeds back onto its input port holds the
+* line. The complements come straight from their cells.
+.param tfall = 0.5u
+.param trise = 1.5u
+vweak_l  weak_l  0 pwl(0 {vdd} {tfall} {vdd} {tfall+tedge} 0 {trise} 0 {trise+tedge} {vdd})
+vweakb_l weakb_l 0 pwl(0 0 {tfall} 0 {tfall+tedge} {vdd} {trise} {vdd} {trise+tedge} 0)
+Xdweak   weak_l  0 0 vlog vlog weak   sky130_fd_sc_hd__buf_2
+Xdweakb  weakb_l 0 0 vlog vlog weakb  sky130_fd_sc_hd__buf_2
+Raz_w    weak az_w  50k
+Rsmp_w   weak smp_w 50k
+Xcds_w   col_w ramp_w x_w col_cds
+Xsb_w    vb_tail vb_cs vref smp_w weakb vbth_w vbch_w vrefh_w bench 0 col_sbias
+Xcmp_w   x_w vrefh_w vbth_w vbch_w az_w weakb cmpo_w bench 0 col_cmp
+vcol_w   col_w  0 1.0
+vramp_w  ramp_w 0 1.2
+
 .control
 set num_threads=1
-save v(x) v(col) v(ramp) v(cmpo) v(vrefh) v(xcmp.out) v(xcmp.cs) v(xcmp.gate) i(vcmp) i(vsbias)
+save v(x) v(col) v(ramp) v(cmpo) i(vcmp) i(vsbias) v(az_w) v(smp_w) v(vlog)
 tran 0.5n 11.8u 0 2n
 
-* Fixed times below assume tstart = 1 us and a slope of 160 mV/us.
-
-* ideal crossing: X back at its level when AZ opened
+* ---------------------------------------------------------------------------
+* crossing, delay and injection (tstart = 1 us, 160 mV/us)
+* ---------------------------------------------------------------------------
+* AZ opens at 4.15 us. The ideal crossing is where RAMP and COL have moved
+* back by equal and opposite amounts from their levels at that instant, so
+* that X is again at the level the auto-zero left.
 meas tran col_az  find v(col)  at=4.149e-6
 meas tran ramp_az find v(ramp) at=4.149e-6
 meas tran x_az    find v(x)    at=4.149e-6
 meas tran x_hold  find v(x)    at=4.195e-6
-let e = v(ramp) - ramp_az + v(col) - col_az
-meas tran t_ideal when e=0 fall=last
+let sum_move = v(ramp) - ramp_az + v(col) - col_az
+meas tran t_ideal when sum_move=0 fall=last
 meas tran t_cmpo  when v(cmpo)=0.9 rise=last
 
-* X slope against the ramp slope gives Cr/C_X, taken before the crossing
+* Cr/C_X from the X slope against the ramp slope 0.8 to 0.3 us before the
+* crossing. Cs and Cr are the same MIM unit, so C_X/Cs = C_X/Cr.
 let tk1 = t_ideal - 800n
 let tk2 = t_ideal - 300n
 meas tran x1 find v(x)    at=$&tk1
@@ -93,13 +124,15 @@ meas tran x2 find v(x)    at=$&tk2
 meas tran r1 find v(ramp) at=$&tk1
 meas tran r2 find v(ramp) at=$&tk2
 let kx = (x2 - x1)/(r2 - r1)
+let cx_over_cs = 1/kx
 let offset_mv = 1e3*(x_hold - x_az)/kx
 let cmp_delay_ns = 1e9*(t_cmpo - t_ideal) - offset_mv/0.16
-let crossing_lag_mv = 1.6e8*(t_cmpo - t_ideal)
 
+* ---------------------------------------------------------------------------
 * supply over the row, and across the flip
-meas tran icmp_row  avg i(vcmp)   from=1e-6 to=11.8e-6
-meas tran isb_row   avg i(vsbias) from=1e-6 to=11.8e-6
+* ---------------------------------------------------------------------------
+meas tran icmp_row avg i(vcmp)   from=1e-6 to=11.8e-6
+meas tran isb_row  avg i(vsbias) from=1e-6 to=11.8e-6
 let supply_ua = -1e6*(icmp_row + isb_row)
 let tb1 = t_cmpo - 1000n
 let tb2 = t_cmpo - 600n
@@ -108,9 +141,19 @@ let ta2 = t_cmpo + 500n
 meas tran ibefore avg i(vcmp) from=$&tb1 to=$&tb2
 meas tran iafter  avg i(vcmp) from=$&ta1 to=$&ta2
 let cs_current_step_ua = -1e6*(iafter - ibefore)
-let cx_over_cr = 1/kx
-print kx cx_over_cr
-meas tran cmpo_after_az max v(cmpo) from=4.16e-6 to=4.2e-6
-print cmp_delay_ns supply_ua cs_current_step_ua offset_mv crossing_lag_mv
+print cmp_delay_ns supply_ua cs_current_step_ua offset_mv cx_over_cs
+
+* ---------------------------------------------------------------------------
+* control lines 200 ns after each edge of the weak drive (0.5 and 1.5 us)
+* ---------------------------------------------------------------------------
+meas tran rail     find v(vlog)  at=0.7u
+meas tran az_low   find v(az_w)  at=0.7u
+meas tran az_high  find v(az_w)  at=1.7u
+meas tran smp_low  find v(smp_w) at=0.7u
+meas tran smp_high find v(smp_w) at=1.7u
+let az_stuck  = (az_low gt 0.1*rail) | (az_high lt 0.9*rail)
+let smp_stuck = (smp_low gt 0.1*rail) | (smp_high lt 0.9*rail)
+let lines_latched = az_stuck + smp_stuck
+print lines_latched
 .endc
 .end

@@ -25,10 +25,15 @@ rref  vref0 vref 1k
 * ---------------------------------------------------------------------------
 * sample for 2.9 us, auto-zero off 0.1 us later, then hold
 * ---------------------------------------------------------------------------
-vsmp  smp  0 pwl(0 0 {ton} 0 {ton+tedge} {vdd} {toff} {vdd} {toff+tedge} 0)
-vsmpb smpb 0 pwl(0 {vdd} {ton} {vdd} {ton+tedge} 0 {toff} 0 {toff+tedge} {vdd})
-vaz   az   0 pwl(0 0 {ton} 0 {ton+tedge} {vdd} {taz} {vdd} {taz+tedge} 0)
-vazb  azb  0 pwl(0 {vdd} {ton} {vdd} {ton+tedge} 0 {taz} 0 {taz+tedge} {vdd})
+vlogic  vlog   0 {vdd}
+vsmp_l  smp_l  0 pwl(0 0 {ton} 0 {ton+tedge} {vdd} {toff} {vdd} {toff+tedge} 0)
+vsmpb_l smpb_l 0 pwl(0 {vdd} {ton} {vdd} {ton+tedge} 0 {toff} 0 {toff+tedge} {vdd})
+vaz_l   az_l   0 pwl(0 0 {ton} 0 {ton+tedge} {vdd} {taz} {vdd} {taz+tedge} 0)
+vazb_l  azb_l  0 pwl(0 {vdd} {ton} {vdd} {ton+tedge} 0 {taz} 0 {taz+tedge} {vdd})
+Xdsmp   smp_l  0 0 vlog vlog smp  sky130_fd_sc_hd__buf_2
+Xdsmpb  smpb_l 0 0 vlog vlog smpb sky130_fd_sc_hd__buf_2
+Xdaz    az_l   0 0 vlog vlog az   sky130_fd_sc_hd__buf_2
+Xdazb   azb_l  0 0 vlog vlog azb  sky130_fd_sc_hd__buf_2
 vcol  col0  0 1.0
 rcol  col0  col 5.9k
 ccol  col   0 33.8p
@@ -38,6 +43,7 @@ rramp ramp0 ramp 1k
 Xcds col ramp x col_cds
 Xsb  vb_tail vb_cs vref smp smpb vbth vbch vrefh bench 0 col_sbias
 Xcmp x vrefh vbth vbch az azb cmpo bench 0 col_cmp
+Cwx  x 0 2f
 XLp latb cmpo bench bench sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLn latb cmpo 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
@@ -54,9 +60,9 @@ meas tran vbth_start   find v(vbth)  at=3.05e-6
 meas tran vbth_end     find v(vbth)  at=10.8e-6
 meas tran vbch_start   find v(vbch)  at=3.05e-6
 meas tran vbch_end     find v(vbch)  at=10.8e-6
-let vrefh_droop_mv     = 1e3*(vrefh_end - vrefh_start)
-let vbth_droop_mv      = 1e3*(vbth_end - vbth_start)
-let vbch_droop_mv      = 1e3*(vbch_end - vbch_start)
+let vrefh_droop_mv     = 1e3*abs(vrefh_end - vrefh_start)
+let vbth_droop_mv      = 1e3*abs(vbth_end - vbth_start)
+let vbch_droop_mv      = 1e3*abs(vbch_end - vbch_start)
 let vrefh_injection_mv = 1e3*(vrefh_start - vrefh_before)
 print vrefh_droop_mv vbth_droop_mv vbch_droop_mv vrefh_injection_mv
 .endc
