@@ -7,6 +7,7 @@ row: eight columns over two rows from power-up
 .include lib/pixel.spice
 .include lib/line.spice
 .include lib/supply.spice
+.include lib/row_control.spice
 
 .param tcount  = 6.25n
 .param trow    = {1728*tcount}
@@ -23,62 +24,19 @@ row: eight columns over two rows from power-up
 .csparam tcount = {tcount}
 
 * ---------------------------------------------------------------------------
-* Supplies, from 0 V with the sensor array held in reset
+* Supplies from 0 V, conversion logic and trim code 16
 * ---------------------------------------------------------------------------
-Vavdd  avdd_board 0 pwl(0 0 {tramp} {vdd})
-Xfeed_a avdd_board avdd board_feed
-Vdvdd  dvdd_board 0 pwl(0 0 {tramp} {vdd})
-Xfeed_d dvdd_board dvdd board_feed
-Cdec_d dvdd 0 1n
-Vvpix  vpix 0 pwl(0 0 {tramp} {vpix})
-Xiref  iref 0 board_iref
-
-* ---------------------------------------------------------------------------
-* Conversion logic: RTL under d_cosim, clock and power-on reset from the bench
-* ---------------------------------------------------------------------------
-Vclk   clk_a 0 pulse(0 {vdd} 1n 0.2n 0.2n {tcount/2-0.2n} {tcount})
-Vpor   por_a 0 pwl(0 {vdd} {tpor} {vdd} {tpor+0.2n} 0)
-aclk   [clk_a por_a] [clk_d por_d] bridge_in
-aload  [cmpo_buf0 cmpo_buf1 cmpo_buf2 cmpo_buf3 cmpo_buf4 cmpo_buf5 cmpo_buf6 cmpo_buf7]
-+      [cmpo_d0 cmpo_d1 cmpo_d2 cmpo_d3 cmpo_d4 cmpo_d5 cmpo_d6 cmpo_d7] bridge_in
-alogic [clk_d por_d cmpo_d0 cmpo_d1 cmpo_d2 cmpo_d3 cmpo_d4 cmpo_d5 cmpo_d6 cmpo_d7]
-+      [pre_d sel_d az_d azb_d smp_d smpb_d srst_d ped_d rrst_d rrstb_d photo_d] logic
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/row_logic"]
-.model bridge_in adc_bridge(in_low=0.8 in_high=0.82 rise_delay=10p fall_delay=10p)
-.model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=0.1n t_fall=0.1n)
-.model bridge_hv dac_bridge(out_low=0 out_high=5.0 out_undef=0 t_rise=20n t_fall=20n)
-
-* logic outputs into the macro's line drivers
-abr_ctl [pre_d az_d azb_d smp_d smpb_d ped_d rrst_d rrstb_d photo_d]
-+       [pre_l az_l azb_l smp_l smpb_l ped_l rrst_l rrstb_l photo] bridge_out
-Xdrv_pre   pre_l   0 0 dvdd dvdd pre   sky130_fd_sc_hd__buf_8
-Xdrv_az    az_l    0 0 dvdd dvdd az_line    sky130_fd_sc_hd__buf_8
-Xdrv_azb   azb_l   0 0 dvdd dvdd azb_line   sky130_fd_sc_hd__buf_8
-Xdrv_smp   smp_l   0 0 dvdd dvdd smp_line   sky130_fd_sc_hd__buf_8
-Xdrv_smpb  smpb_l  0 0 dvdd dvdd smpb_line  sky130_fd_sc_hd__buf_8
-Xdrv_ped   ped_l   0 0 dvdd dvdd ped_line   sky130_fd_sc_hd__buf_2
-Xdrv_rrst  rrst_l  0 0 dvdd dvdd rrst_line  sky130_fd_sc_hd__buf_2
-Xdrv_rrstb rrstb_l 0 0 dvdd dvdd rrstb_line sky130_fd_sc_hd__buf_2
-
-* trim code 16 from tie cells
+Xsupply avdd dvdd vpix iref clk_a por_a row_supplies
+Xlogic  clk_a por_a cmpo0 cmpo1 cmpo2 cmpo3 cmpo4 cmpo5 cmpo6 cmpo7
++       dvdd pre az_line azb_line smp_line smpb_line ped_line rrst_line rrstb_line
++       sel_drive rst_drive photo row_control
 Xtie_hi 0 0 dvdd dvdd trim4 tie_lo_unused sky130_fd_sc_hd__conb_1
 Xtie_lo 0 0 dvdd dvdd tie_hi_unused trim_lo sky130_fd_sc_hd__conb_1
-
-* comparator outputs into the column latches' inputs
-Xin0 cmpo0 0 0 dvdd dvdd cmpo_buf0 sky130_fd_sc_hd__buf_1
-Xin1 cmpo1 0 0 dvdd dvdd cmpo_buf1 sky130_fd_sc_hd__buf_1
-Xin2 cmpo2 0 0 dvdd dvdd cmpo_buf2 sky130_fd_sc_hd__buf_1
-Xin3 cmpo3 0 0 dvdd dvdd cmpo_buf3 sky130_fd_sc_hd__buf_1
-Xin4 cmpo4 0 0 dvdd dvdd cmpo_buf4 sky130_fd_sc_hd__buf_1
-Xin5 cmpo5 0 0 dvdd dvdd cmpo_buf5 sky130_fd_sc_hd__buf_1
-Xin6 cmpo6 0 0 dvdd dvdd cmpo_buf6 sky130_fd_sc_hd__buf_1
-Xin7 cmpo7 0 0 dvdd dvdd cmpo_buf7 sky130_fd_sc_hd__buf_1
 
 * ---------------------------------------------------------------------------
 * Sensor: row driver, 3T pixels at the far end of 169 mm lines
 * ---------------------------------------------------------------------------
 * The sensor's RST is the array reset during power-up, then the row reset.
-abr_hv [sel_d srst_d] [sel_drive rst_drive] bridge_hv
 Rsel   sel_drive sel_hv 2k
 Rrst   rst_drive rst_hv 2k
 

@@ -30,7 +30,7 @@ class RowLogError(Exception):
     pass
 
 
-def parse(text):
+def parse(text, rows=ROWS):
     """Return {(row, col): record} with code, overflow, rises and input_mv."""
     records = {}
     for line in text.splitlines():
@@ -54,7 +54,7 @@ def parse(text):
         elif line.startswith("ROWCODE") or line.startswith("in_r"):
             raise RowLogError(f"unparsed line: {line}")
 
-    for row in range(1, ROWS + 1):
+    for row in range(1, rows + 1):
         for col in range(COLUMNS):
             entry = records.get((row, col))
             if entry is None or "code" not in entry or "input_mv" not in entry:
