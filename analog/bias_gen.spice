@@ -13,6 +13,8 @@
 .param n_vcas     = {15*mult}
 .param n_tail     = {20*mult}
 .param n_cs       = {8*mult}
+.param n_ref      = {4*mult}
+.param n_line     = {8*mult}
 .param n_op       = {40*mult}
 .param n_level    = {26*mult}
 .param n_fixed    = {61*mult}
@@ -28,21 +30,21 @@
 * Regulated cascode. Min sits at the zero-temperature-coefficient point of
 * its Vgs at 9 uA (W=1.15 L=2), so the pin and the board source's shunt loss
 * stay flat over temperature.
-XMin         in_drain     IREF         VSS          VSS  sky130_fd_pr__nfet_01v8      W=1.15 L=2    ad=0.33 as=0.33 pd=2.88 ps=2.88 mult={n_unit} m={n_unit}
-XMin_cas     IREF         reg_gate     in_drain     VSS  sky130_fd_pr__nfet_01v8_lvt  W=8    L=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58 mult={n_unit} m={n_unit}
+XMin           in_drain     IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=1.15  L=2     ad=0.33  as=0.33  pd=2.88   ps=2.88   mult={n_unit} m={n_unit}
+XMin_cas       IREF         reg_gate     in_drain     VSS          sky130_fd_pr__nfet_01v8_lvt  W=8     L=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  mult={n_unit} m={n_unit}
 
 * Gate lead of the error amplifier: the stability testbench opens it to
 * break the loop.
-XRbreak      in_drain     sense        VSS          sky130_fd_pr__res_high_po_0p35 l=4 mult={n_unit} m={n_unit}
+XRbreak        in_drain     sense        VSS          sky130_fd_pr__res_high_po_0p35 l=4 mult={n_unit} m={n_unit}
 
 * error amplifier
-XMamp        reg_gate     sense        VSS          VSS  sky130_fd_pr__nfet_01v8      W=8    L=2    ad=2.32 as=2.32 pd=16.58 ps=16.58 mult={n_unit} m={n_unit}
-XMamp_load   reg_gate     pbias        VDD          VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_amp_load} m={n_amp_load}
-XCcomp       reg_gate     VSS          sky130_fd_pr__cap_mim_m3_1 W=10 L=10 mult={n_unit} m={n_unit}
+XMamp          reg_gate     sense        VSS          VSS          sky130_fd_pr__nfet_01v8      W=8     L=2     ad=2.32  as=2.32  pd=16.58  ps=16.58  mult={n_unit} m={n_unit}
+XMamp_load     reg_gate     pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_amp_load} m={n_amp_load}
+XCcomp         reg_gate     VSS          sky130_fd_pr__cap_mim_m3_1 W=10 L=10 mult={n_unit} m={n_unit}
 
 * Start-up: conducts only while the pin stands above the regulator gate,
 * which is the case when the loop has not started.
-XMstart      VDD          IREF         reg_gate     VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=1    ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
+XMstart        VDD          IREF         reg_gate     VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=1     ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
 
 * ---------------------------------------------------------------------------
 * Copies of the pin current
@@ -50,76 +52,98 @@ XMstart      VDD          IREF         reg_gate     VSS  sky130_fd_pr__nfet_01v8
 * DAC mirror. Its unit (W=1 L=8) carries 1/217 of the pin current, 41.6 nA,
 * and every DAC cell is a whole number of units. Rcas puts 0.2 V across
 * each unit, the same in the reference as in the outputs.
-XMcopy       copy_drain   IREF         VSS          VSS  sky130_fd_pr__nfet_01v8      W=1.15 L=2    ad=0.33 as=0.33 pd=2.88 ps=2.88 mult={n_unit} m={n_unit}
-XMcopy_cas   pcas         reg_gate     copy_drain   VSS  sky130_fd_pr__nfet_01v8_lvt  W=8    L=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58 mult={n_unit} m={n_unit}
-XMpref       pref_src     pgate        VDD          VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=8    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_master} m={n_master}
-XMpref_cas   pgate        pcas         pref_src     VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_master} m={n_master}
-XRcas        pgate        pcas         VSS          sky130_fd_pr__res_high_po_0p35 l=21 mult={n_unit} m={n_unit}
+XMcopy         copy_drain   IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=1.15  L=2     ad=0.33  as=0.33  pd=2.88   ps=2.88   mult={n_unit} m={n_unit}
+XMcopy_cas     pcas         reg_gate     copy_drain   VSS          sky130_fd_pr__nfet_01v8_lvt  W=8     L=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  mult={n_unit} m={n_unit}
+XMpref         pref_src     pgate        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=8     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_master} m={n_master}
+XMpref_cas     pgate        pcas         pref_src     VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_master} m={n_master}
+XRcas          pgate        pcas         VSS          sky130_fd_pr__res_high_po_0p35 l=21 mult={n_unit} m={n_unit}
 
 * bias mirror: unit W=1 L=4 at 1/36 of the pin current, 0.25 uA
-XMcopy2      copy2_drain  IREF         VSS          VSS  sky130_fd_pr__nfet_01v8      W=1.15 L=2    ad=0.33 as=0.33 pd=2.88 ps=2.88 mult={n_unit} m={n_unit}
-XMcopy2_cas  pbias_cas    reg_gate     copy2_drain  VSS  sky130_fd_pr__nfet_01v8_lvt  W=8    L=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58 mult={n_unit} m={n_unit}
-XMpbias      pbias_src    pbias        VDD          VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_pbias} m={n_pbias}
-XMpbias_cas  pbias        pbias_cas    pbias_src    VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_pbias} m={n_pbias}
-XRbias_cas   pbias        pbias_cas    VSS          sky130_fd_pr__res_high_po_0p35 l=21 mult={n_unit} m={n_unit}
+XMcopy2        copy2_drain  IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=1.15  L=2     ad=0.33  as=0.33  pd=2.88   ps=2.88   mult={n_unit} m={n_unit}
+XMcopy2_cas    pbias_cas    reg_gate     copy2_drain  VSS          sky130_fd_pr__nfet_01v8_lvt  W=8     L=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  mult={n_unit} m={n_unit}
+XMpbias        pbias_src    pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_pbias} m={n_pbias}
+XMpbias_cas    pbias        pbias_cas    pbias_src    VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=2     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_pbias} m={n_pbias}
+XRbias_cas     pbias        pbias_cas    VSS          sky130_fd_pr__res_high_po_0p35 l=21 mult={n_unit} m={n_unit}
 
 * ---------------------------------------------------------------------------
 * Column sink bias
 * ---------------------------------------------------------------------------
 * VBN: W=2 L=2 at 3.75 uA, its drain held by a quarter of the sink cascode
-XMpvbn       vbn_top      pbias        VDD          VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_vbn} m={n_vbn}
-XMpvbn_cas   VBN          pbias_cas    vbn_top      VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_vbn} m={n_vbn}
-XMvbn_cas    VBN          VCAS         vbn_drain    VSS  sky130_fd_pr__nfet_g5v0d10v5 W=2    L=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58 mult={n_unit} m={n_unit}
-XMvbn        vbn_drain    VBN          VSS          VSS  sky130_fd_pr__nfet_01v8      W=2    L=2    ad=0.58 as=0.58 pd=4.58 ps=4.58 mult={n_unit} m={n_unit}
+XMpvbn         vbn_top      pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_vbn} m={n_vbn}
+XMpvbn_cas     VBN          pbias_cas    vbn_top      VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=2     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_vbn} m={n_vbn}
+XMvbn_cas      VBN          VCAS         vbn_drain    VSS          sky130_fd_pr__nfet_g5v0d10v5 W=2     L=0.5   ad=0.58  as=0.58  pd=4.58   ps=4.58   mult={n_unit} m={n_unit}
+XMvbn          vbn_drain    VBN          VSS          VSS          sky130_fd_pr__nfet_01v8      W=2     L=2     ad=0.58  as=0.58  pd=4.58   ps=4.58   mult={n_unit} m={n_unit}
 
 * VCAS: cascode Vgs over 0.225 V (60 kohm at 3.75 uA)
-XMpvcas      vcas_top     pbias        VDD          VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_vcas} m={n_vcas}
-XMpvcas_cas  VCAS         pbias_cas    vcas_top     VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_vcas} m={n_vcas}
-XMvcas       VCAS         VCAS         vcas_src     VSS  sky130_fd_pr__nfet_g5v0d10v5 W=2    L=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58 mult={n_unit} m={n_unit}
-XRvcas       vcas_src     VSS          VSS          sky130_fd_pr__res_high_po_0p35 l=59.2 mult={n_unit} m={n_unit}
+XMpvcas        vcas_top     pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_vcas} m={n_vcas}
+XMpvcas_cas    VCAS         pbias_cas    vcas_top     VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=2     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_vcas} m={n_vcas}
+XMvcas         VCAS         VCAS         vcas_src     VSS          sky130_fd_pr__nfet_g5v0d10v5 W=2     L=0.5   ad=0.58  as=0.58  pd=4.58   ps=4.58   mult={n_unit} m={n_unit}
+XRvcas         vcas_src     VSS          VSS          sky130_fd_pr__res_high_po_0p35 l=59.2 mult={n_unit} m={n_unit}
 
 * ---------------------------------------------------------------------------
 * Comparator and ramp amplifier biases
 * ---------------------------------------------------------------------------
-* VB_TAIL: W=4 L=2 at 5 uA
-XMptail      tail_top     pbias        VDD          VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_tail} m={n_tail}
-XMptail_cas  VB_TAIL      pbias_cas    tail_top     VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_tail} m={n_tail}
-XMtail       VB_TAIL      VB_TAIL      VSS          VSS  sky130_fd_pr__nfet_01v8      W=4    L=2    ad=1.16 as=1.16 pd=8.58 ps=8.58 mult={n_unit} m={n_unit}
+* The hold capacitors of 256 columns (128 pF) load VB_TAIL, VB_CS and VREF
+* while SMP is high, so each line is driven by a native follower. A servo
+* device of the column's geometry takes the mirror current with its gate at
+* a replica follower's source, which sets the gate of both followers; the
+* line then sits at the servo's Vgs. The followers charge the lines at
+* power-up within microseconds. The sinks under the followers copy the pin.
 
-* VB_CS: W=2 L=2 at 2 uA
-XMpcs        cs_top       pbias        VDD          VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_cs} m={n_cs}
-XMpcs_cas    VB_CS        pbias_cas    cs_top       VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_cs} m={n_cs}
-XMcs         VB_CS        VB_CS        VSS          VSS  sky130_fd_pr__nfet_01v8      W=2    L=2    ad=0.58 as=0.58 pd=4.58 ps=4.58 mult={n_unit} m={n_unit}
+* VB_TAIL: servo W=4 L=2 at 5 uA
+XMptail        tail_top     pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_tail} m={n_tail}
+XMptail_cas    tail_gate    pbias_cas    tail_top     VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=2     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_tail} m={n_tail}
+XMtail_servo   tail_gate    tail_sense   VSS          VSS          sky130_fd_pr__nfet_01v8      W=4     L=2     ad=1.16  as=1.16  pd=8.58   ps=8.58   mult={n_unit} m={n_unit}
+XRtail_lead    tail_rep     tail_sense   VSS          sky130_fd_pr__res_high_po_0p35 l=4 mult={n_unit} m={n_unit}
+XMtail_rf      VDD          tail_gate    tail_rep     VSS          sky130_fd_pr__nfet_03v3_nvt  W=1     L=0.9   ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_unit} m={n_unit}
+XMtail_rs      tail_rep     IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=16    ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMtail_fol     VDD          tail_gate    VB_TAIL      VSS          sky130_fd_pr__nfet_03v3_nvt  W=1     L=0.9   ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_line} m={n_line}
+XMtail_ls      VB_TAIL      IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=16    ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_line} m={n_line}
+XCtail_comp    tail_gate    VSS          sky130_fd_pr__cap_mim_m3_1 W=20 L=20 mult={n_unit} m={n_unit}
+
+* VB_CS: servo W=2 L=2 at 2 uA
+XMpcs          cs_top       pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_cs} m={n_cs}
+XMpcs_cas      cs_gate      pbias_cas    cs_top       VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=2     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_cs} m={n_cs}
+XMcs_servo     cs_gate      cs_sense     VSS          VSS          sky130_fd_pr__nfet_01v8      W=2     L=2     ad=0.58  as=0.58  pd=4.58   ps=4.58   mult={n_unit} m={n_unit}
+XRcs_lead      cs_rep       cs_sense     VSS          sky130_fd_pr__res_high_po_0p35 l=4 mult={n_unit} m={n_unit}
+XMcs_rf        VDD          cs_gate      cs_rep       VSS          sky130_fd_pr__nfet_03v3_nvt  W=1     L=0.9   ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_unit} m={n_unit}
+XMcs_rs        cs_rep       IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=16    ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMcs_fol       VDD          cs_gate      VB_CS        VSS          sky130_fd_pr__nfet_03v3_nvt  W=1     L=0.9   ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_line} m={n_line}
+XMcs_ls        VB_CS        IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=16    ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_line} m={n_line}
+XCcs_comp      cs_gate      VSS          sky130_fd_pr__cap_mim_m3_1 W=14 L=14 mult={n_unit} m={n_unit}
+
+* VREF: servo W=0.65 L=8.35 at 1 uA sits at 0.9 V, near the density of Mlevel
+XMpvref        vref_top     pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_ref} m={n_ref}
+XMpvref_cas    vref_gate    pbias_cas    vref_top     VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=2     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_ref} m={n_ref}
+XMvref_servo   vref_gate    vref_sense   VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.65  L=8.35  ad=0.19  as=0.19  pd=1.88   ps=1.88   mult={n_unit} m={n_unit}
+XRvref_lead    vref_rep     vref_sense   VSS          sky130_fd_pr__res_high_po_0p35 l=4 mult={n_unit} m={n_unit}
+XMvref_rf      VDD          vref_gate    vref_rep     VSS          sky130_fd_pr__nfet_03v3_nvt  W=1     L=0.9   ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_unit} m={n_unit}
+XMvref_rs      vref_rep     IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=16    ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMvref_fol     VDD          vref_gate    VREF         VSS          sky130_fd_pr__nfet_03v3_nvt  W=1     L=0.9   ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_line} m={n_line}
+XMvref_ls      VREF         IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=16    ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_line} m={n_line}
+XCvref_comp    vref_gate    VSS          sky130_fd_pr__cap_mim_m3_1 W=10 L=10 mult={n_unit} m={n_unit}
+XCvref         VREF         VSS          sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult={n_unit} m={n_unit}
 
 * VB_OP: W=4 L=1 at 10 uA
-XMpop        op_top       pbias        VDD          VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_op} m={n_op}
-XMpop_cas    VB_OP        pbias_cas    op_top       VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_op} m={n_op}
-XMop         VB_OP        VB_OP        VSS          VSS  sky130_fd_pr__nfet_01v8      W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58 mult={n_unit} m={n_unit}
+XMpop          op_top       pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_op} m={n_op}
+XMpop_cas      VB_OP        pbias_cas    op_top       VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=2     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_op} m={n_op}
+XMop           VB_OP        VB_OP        VSS          VSS          sky130_fd_pr__nfet_01v8      W=4     L=1     ad=1.16  as=1.16  pd=8.58   ps=8.58   mult={n_unit} m={n_unit}
 
 * ---------------------------------------------------------------------------
-* Ramp start levels and VREF
+* Ramp start levels
 * ---------------------------------------------------------------------------
 * Vgs multiplier. VRS is a resistor ratio times the Vgs of Mlevel, which
 * sits near its zero-temperature-coefficient point at 4.5 uA, so VRS follows
-* neither the resistor corner nor temperature. VRS_AZ and the VREF tap
-* come from the same divider.
-XMplev       lev_top      pbias        VDD          VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_level} m={n_level}
-XMplev_cas   VRS          pbias_cas    lev_top      VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_level} m={n_level}
-XMlevel      VRS          level_gate   VSS          VSS  sky130_fd_pr__nfet_01v8      W=0.65 L=2    ad=0.19 as=0.19 pd=1.88 ps=1.88 mult={n_unit} m={n_unit}
-XRped        VRS          VRS_AZ       VSS          sky130_fd_pr__res_high_po_0p35 l=7.06 mult={n_unit} m={n_unit}
-XRtop        VRS_AZ       level_gate   VSS          sky130_fd_pr__res_high_po_0p35 l=132.1 mult={n_unit} m={n_unit}
-XRmid        level_gate   vref_tap     VSS          sky130_fd_pr__res_high_po_0p35 l=8.16 mult={n_unit} m={n_unit}
-XRbot        vref_tap     VSS          VSS          sky130_fd_pr__res_high_po_0p35 l=450 mult={n_unit} m={n_unit}
-XCvrs        VRS          VSS          sky130_fd_pr__cap_mim_m3_1 W=20 L=20 mult={n_unit} m={n_unit}
-XCvrs_az     VRS_AZ       VSS          sky130_fd_pr__cap_mim_m3_1 W=20 L=20 mult={n_unit} m={n_unit}
-
-* VREF buffer: five-transistor OTA in unity gain
-XMbuf_in     buf_mirror   vref_tap     buf_tail     VSS  sky130_fd_pr__nfet_01v8_lvt  W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58 mult={n_unit} m={n_unit}
-XMbuf_fb     VREF         VREF         buf_tail     VSS  sky130_fd_pr__nfet_01v8_lvt  W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58 mult={n_unit} m={n_unit}
-XMbuf_ld1    buf_mirror   buf_mirror   VDD          VDD  sky130_fd_pr__pfet_01v8_lvt  W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58 mult={n_unit} m={n_unit}
-XMbuf_ld2    VREF         buf_mirror   VDD          VDD  sky130_fd_pr__pfet_01v8_lvt  W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58 mult={n_unit} m={n_unit}
-XMbuf_tail   buf_tail     VB_TAIL      VSS          VSS  sky130_fd_pr__nfet_01v8      W=4    L=2    ad=1.16 as=1.16 pd=8.58 ps=8.58 mult={n_unit} m={n_unit}
-XCvref       VREF         VSS          sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult={n_unit} m={n_unit}
+* neither the resistor corner nor temperature. VRS_AZ is a tap of the same
+* divider.
+XMplev         lev_top      pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_level} m={n_level}
+XMplev_cas     VRS          pbias_cas    lev_top      VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=2     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_level} m={n_level}
+XMlevel        VRS          level_gate   VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.65  L=2     ad=0.19  as=0.19  pd=1.88   ps=1.88   mult={n_unit} m={n_unit}
+XRped          VRS          VRS_AZ       VSS          sky130_fd_pr__res_high_po_0p35 l=7.06 mult={n_unit} m={n_unit}
+XRtop          VRS_AZ       level_gate   VSS          sky130_fd_pr__res_high_po_0p35 l=132.1 mult={n_unit} m={n_unit}
+XRbot          level_gate   VSS          VSS          sky130_fd_pr__res_high_po_0p35 l=458.16 mult={n_unit} m={n_unit}
+XCvrs          VRS          VSS          sky130_fd_pr__cap_mim_m3_1 W=20 L=20 mult={n_unit} m={n_unit}
+XCvrs_az       VRS_AZ       VSS          sky130_fd_pr__cap_mim_m3_1 W=20 L=20 mult={n_unit} m={n_unit}
 
 * ---------------------------------------------------------------------------
 * Ramp current trim DAC
@@ -127,50 +151,50 @@ XCvref       VREF         VSS          sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult
 * 61 fixed units plus 2^k units for bit k: code 16 gives 77 units (3.2 uA).
 * Each bit is steered to IRAMP or dumped, so the supply current does not
 * depend on the code.
-XMdac_fix    dac_fix_top  pgate        VDD          VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=8    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_fixed} m={n_fixed}
-XMdac_fix_cas IRAMP        pcas         dac_fix_top  VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_fixed} m={n_fixed}
-XMdac0       dac0_top     pgate        VDD          VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=8    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_bit0} m={n_bit0}
-XMdac0_cas   bit0         pcas         dac0_top     VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_bit0} m={n_bit0}
-XMdac1       dac1_top     pgate        VDD          VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=8    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_bit1} m={n_bit1}
-XMdac1_cas   bit1         pcas         dac1_top     VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_bit1} m={n_bit1}
-XMdac2       dac2_top     pgate        VDD          VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=8    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_bit2} m={n_bit2}
-XMdac2_cas   bit2         pcas         dac2_top     VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_bit2} m={n_bit2}
-XMdac3       dac3_top     pgate        VDD          VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=8    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_bit3} m={n_bit3}
-XMdac3_cas   bit3         pcas         dac3_top     VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_bit3} m={n_bit3}
-XMdac4       dac4_top     pgate        VDD          VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=8    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_bit4} m={n_bit4}
-XMdac4_cas   bit4         pcas         dac4_top     VDD  sky130_fd_pr__pfet_01v8_lvt  W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n_bit4} m={n_bit4}
+XMdac_fix      dac_fix_top  pgate        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=8     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_fixed} m={n_fixed}
+XMdac_fix_cas  IRAMP        pcas         dac_fix_top  VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_fixed} m={n_fixed}
+XMdac0         dac0_top     pgate        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=8     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_bit0} m={n_bit0}
+XMdac0_cas     bit0         pcas         dac0_top     VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_bit0} m={n_bit0}
+XMdac1         dac1_top     pgate        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=8     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_bit1} m={n_bit1}
+XMdac1_cas     bit1         pcas         dac1_top     VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_bit1} m={n_bit1}
+XMdac2         dac2_top     pgate        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=8     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_bit2} m={n_bit2}
+XMdac2_cas     bit2         pcas         dac2_top     VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_bit2} m={n_bit2}
+XMdac3         dac3_top     pgate        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=8     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_bit3} m={n_bit3}
+XMdac3_cas     bit3         pcas         dac3_top     VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_bit3} m={n_bit3}
+XMdac4         dac4_top     pgate        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=8     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_bit4} m={n_bit4}
+XMdac4_cas     bit4         pcas         dac4_top     VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_bit4} m={n_bit4}
 
 * bit steering
-XMbit0_on    IRAMP        trim0_n      bit0         VDD  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
-XMbit0_off   VSS          trim0_b      bit0         VDD  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
-XMbit1_on    IRAMP        trim1_n      bit1         VDD  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
-XMbit1_off   VSS          trim1_b      bit1         VDD  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
-XMbit2_on    IRAMP        trim2_n      bit2         VDD  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
-XMbit2_off   VSS          trim2_b      bit2         VDD  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
-XMbit3_on    IRAMP        trim3_n      bit3         VDD  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
-XMbit3_off   VSS          trim3_b      bit3         VDD  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
-XMbit4_on    IRAMP        trim4_n      bit4         VDD  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
-XMbit4_off   VSS          trim4_b      bit4         VDD  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
+XMbit0_on      IRAMP        trim0_n      bit0         VDD          sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=0.35  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMbit0_off     VSS          trim0_b      bit0         VDD          sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=0.35  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMbit1_on      IRAMP        trim1_n      bit1         VDD          sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=0.35  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMbit1_off     VSS          trim1_b      bit1         VDD          sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=0.35  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMbit2_on      IRAMP        trim2_n      bit2         VDD          sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=0.35  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMbit2_off     VSS          trim2_b      bit2         VDD          sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=0.35  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMbit3_on      IRAMP        trim3_n      bit3         VDD          sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=0.35  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMbit3_off     VSS          trim3_b      bit3         VDD          sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=0.35  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMbit4_on      IRAMP        trim4_n      bit4         VDD          sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=0.35  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMbit4_off     VSS          trim4_b      bit4         VDD          sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=0.35  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
 
 * trim input buffers
-XMtrim0_n1   trim0_n      TRIM0        VSS          VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
-XMtrim0_p1   trim0_n      TRIM0        VDD          VDD  sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult={n_unit} m={n_unit}
-XMtrim0_n2   trim0_b      trim0_n      VSS          VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
-XMtrim0_p2   trim0_b      trim0_n      VDD          VDD  sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult={n_unit} m={n_unit}
-XMtrim1_n1   trim1_n      TRIM1        VSS          VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
-XMtrim1_p1   trim1_n      TRIM1        VDD          VDD  sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult={n_unit} m={n_unit}
-XMtrim1_n2   trim1_b      trim1_n      VSS          VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
-XMtrim1_p2   trim1_b      trim1_n      VDD          VDD  sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult={n_unit} m={n_unit}
-XMtrim2_n1   trim2_n      TRIM2        VSS          VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
-XMtrim2_p1   trim2_n      TRIM2        VDD          VDD  sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult={n_unit} m={n_unit}
-XMtrim2_n2   trim2_b      trim2_n      VSS          VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
-XMtrim2_p2   trim2_b      trim2_n      VDD          VDD  sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult={n_unit} m={n_unit}
-XMtrim3_n1   trim3_n      TRIM3        VSS          VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
-XMtrim3_p1   trim3_n      TRIM3        VDD          VDD  sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult={n_unit} m={n_unit}
-XMtrim3_n2   trim3_b      trim3_n      VSS          VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
-XMtrim3_p2   trim3_b      trim3_n      VDD          VDD  sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult={n_unit} m={n_unit}
-XMtrim4_n1   trim4_n      TRIM4        VSS          VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
-XMtrim4_p1   trim4_n      TRIM4        VDD          VDD  sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult={n_unit} m={n_unit}
-XMtrim4_n2   trim4_b      trim4_n      VSS          VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
-XMtrim4_p2   trim4_b      trim4_n      VDD          VDD  sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult={n_unit} m={n_unit}
+XMtrim0_n1     trim0_n      TRIM0        VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMtrim0_p1     trim0_n      TRIM0        VDD          VDD          sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.24  as=0.24  pd=2.26   ps=2.26   mult={n_unit} m={n_unit}
+XMtrim0_n2     trim0_b      trim0_n      VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMtrim0_p2     trim0_b      trim0_n      VDD          VDD          sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.24  as=0.24  pd=2.26   ps=2.26   mult={n_unit} m={n_unit}
+XMtrim1_n1     trim1_n      TRIM1        VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMtrim1_p1     trim1_n      TRIM1        VDD          VDD          sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.24  as=0.24  pd=2.26   ps=2.26   mult={n_unit} m={n_unit}
+XMtrim1_n2     trim1_b      trim1_n      VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMtrim1_p2     trim1_b      trim1_n      VDD          VDD          sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.24  as=0.24  pd=2.26   ps=2.26   mult={n_unit} m={n_unit}
+XMtrim2_n1     trim2_n      TRIM2        VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMtrim2_p1     trim2_n      TRIM2        VDD          VDD          sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.24  as=0.24  pd=2.26   ps=2.26   mult={n_unit} m={n_unit}
+XMtrim2_n2     trim2_b      trim2_n      VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMtrim2_p2     trim2_b      trim2_n      VDD          VDD          sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.24  as=0.24  pd=2.26   ps=2.26   mult={n_unit} m={n_unit}
+XMtrim3_n1     trim3_n      TRIM3        VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMtrim3_p1     trim3_n      TRIM3        VDD          VDD          sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.24  as=0.24  pd=2.26   ps=2.26   mult={n_unit} m={n_unit}
+XMtrim3_n2     trim3_b      trim3_n      VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMtrim3_p2     trim3_b      trim3_n      VDD          VDD          sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.24  as=0.24  pd=2.26   ps=2.26   mult={n_unit} m={n_unit}
+XMtrim4_n1     trim4_n      TRIM4        VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMtrim4_p1     trim4_n      TRIM4        VDD          VDD          sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.24  as=0.24  pd=2.26   ps=2.26   mult={n_unit} m={n_unit}
+XMtrim4_n2     trim4_b      trim4_n      VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMtrim4_p2     trim4_b      trim4_n      VDD          VDD          sky130_fd_pr__pfet_01v8      W=0.84  L=0.15  ad=0.24  as=0.24  pd=2.26   ps=2.26   mult={n_unit} m={n_unit}
 .ends bias_gen

@@ -1,44 +1,75 @@
-iref: reference input pin over temperature, levels and supply current
+iref: reference pin over temperature, levels, supply and start-up
 * ---------------------------------------------------------------------------
-* iref.sp: IREF pin drift, VREF, VRS, pedestal and supply
+* iref.sp: IREF pin drift, levels, supply current and start-up
 * ---------------------------------------------------------------------------
 .include ../analog/bias_gen.spice
+.include ../analog/col_sink.spice
+.include ../analog/col_sbias.spice
 .include lib/supply.spice
 
-* supply
-Vdd    vdd_board 0 {vdd}
-Xfeed  vdd_board vdd board_feed
+* ---------------------------------------------------------------------------
+* Block at the corner supply
+* ---------------------------------------------------------------------------
+Vdd     vdd_board 0 {vdd}
+Xfeed   vdd_board vdd board_feed
+Vlog    vlog 0 {vdd}
 
-* board reference with the pin's own capacitance (5 pF at most)
-Xiref  iref 0 board_iref
-Cpin   iref 0 5p
+* board source; the pin adds at most 5 pF (pad, ESD and bond wire)
+Xiref   iref 0 board_iref
+Cpin    iref 0 5p
 
 * trim code 16 from tie cells
-Vlog    vlog 0 {vdd}
 Xtie_hi 0 0 vlog vlog trim4 tie_lo_unused sky130_fd_sc_hd__conb_1
 Xtie_lo 0 0 vlog vlog tie_hi_unused trim_lo sky130_fd_sc_hd__conb_1
 
 * ramp generator virtual ground
-Vramp  iramp 0 1.2
+Vramp   iramp 0 1.2
 
-Xbias  iref trim4 trim_lo trim_lo trim_lo trim_lo vbn vcas vb_tail vb_cs vref vrs vrs_az vb_op iramp vdd 0 bias_gen
+Xbias   iref trim4 trim_lo trim_lo trim_lo trim_lo vbn vcas vb_tail vb_cs vref vrs vrs_az vb_op iramp vdd 0 bias_gen
 
-* start-up copy: supply ramps from 0 V in 2 us with the board source already on,
-* VREF loaded by the hold capacitors of eight columns
+* ---------------------------------------------------------------------------
+* Start-up copy with the loads of the 256-column bank
+* ---------------------------------------------------------------------------
+* Analog and logic supplies ramp from 0 V in 2 us with the board source
+* already on. SMP is held high, so every hold capacitor loads its line.
 Vdd_su   vdd_su_board 0 pwl(0 0 2u {vdd})
 Xfeed_su vdd_su_board vdd_su board_feed
+Vlog_su  vlog_su 0 pwl(0 0 2u {vdd})
 Xiref_su iref_su 0 board_iref
 Cpin_su  iref_su 0 5p
-Xtie_su  0 0 vdd_su vdd_su trim4_su trim_lo_su sky130_fd_sc_hd__conb_1
+Xtie_su  0 0 vlog_su vlog_su trim4_su trim_lo_su sky130_fd_sc_hd__conb_1
 Vramp_su iramp_su 0 1.2
-Cvref_su vref_su 0 8p
+
 Xbias_su iref_su trim4_su trim_lo_su trim_lo_su trim_lo_su trim_lo_su vbn_su vcas_su tail_su cs_su vref_su vrs_su vrs_az_su op_su iramp_su vdd_su 0 bias_gen
+
+* bias lines across the bank (wire estimate) and the columns
+Rw_vbn   vbn_su  vbn_far  500
+Rw_vcas  vcas_su vcas_far 500
+Rw_tail  tail_su tail_far 500
+Rw_cs    cs_su   cs_far   500
+Rw_vref  vref_su vref_far 500
+Cw_vbn   vbn_far  0 2p
+Cw_vcas  vcas_far 0 2p
+Cw_tail  tail_far 0 2p
+Cw_cs    cs_far   0 2p
+Cw_vref  vref_far 0 2p
+Vcolumns col_bank 0 1.0
+Xsinks   col_bank vbn_far vcas_far trim_lo_su 0 col_sink mult=256
+Xsbias   tail_far cs_far vref_far smp smpb vbth vbch vrefh vdd_su 0 col_sbias mult=256
+Xdrv_smp  vlog_su 0 0 vlog_su vlog_su smp  sky130_fd_sc_hd__buf_8
+Xdrv_smpb 0       0 0 vlog_su vlog_su smpb sky130_fd_sc_hd__buf_8
+Cop_su   op_su     0 0.2p
+Cvrs_su  vrs_su    0 0.5p
+Cvrsa_su vrs_az_su 0 0.5p
 
 .control
 set num_threads=1
-save v(iref) v(vref) v(vrs) v(vrs_az) v(vdd_board) v(vbn) i(vdd) i(vramp) v(vref_su) i(vramp_su) v(vbn_su)
+save v(iref) v(vref) v(vrs) v(vrs_az) v(vb_tail) v(vb_cs) v(vbn) v(vdd_board) i(vdd) i(vramp)
++ i(vramp_su) v(vrefh) v(vbth) v(vbch) v(vbn_far)
 
-* levels and supply at the corner temperature
+* ---------------------------------------------------------------------------
+* Levels and supply at the corner
+* ---------------------------------------------------------------------------
 op
 let supply_ua = -i(vdd)*1e6
 let iramp_ua = i(vramp)*1e6
@@ -49,21 +80,40 @@ print supply_ua iramp_ua vref_mv vrs_mv ped_step_mv
 set base = $curplot
 let vcorner = v(vdd_board)
 
-* start-up: time from the start of the supply ramp to 1 % of the final level
-let iramp_target = iramp_ua*0.99e-6
-let vref_target = vref_mv*0.99e-3
-set iramp_target = "$&iramp_target"
-set vref_target = "$&vref_target"
-tran 10n 10u
-meas tran startup_iramp_s when i(vramp_su)=$iramp_target rise=1
-meas tran startup_vref_s when v(vref_su)=$vref_target rise=1
+* ---------------------------------------------------------------------------
+* Start-up
+* ---------------------------------------------------------------------------
+* Time from the start of the supply ramp until each output last rises
+* through 99 % of its settled level, seen at the columns' hold capacitors.
+let target = 0.99*i(vramp)
+set iramp_target = "$&target"
+let target = 0.99*v(vref)
+set vref_target = "$&target"
+let target = 0.99*v(vb_tail)
+set tail_target = "$&target"
+let target = 0.99*v(vb_cs)
+set cs_target = "$&target"
+let target = 0.99*v(vbn)
+set vbn_target = "$&target"
+tran 10n 20u
+meas tran startup_iramp_s when i(vramp_su)=$iramp_target rise=last
+meas tran startup_vref_s when v(vrefh)=$vref_target rise=last
+meas tran startup_tail_s when v(vbth)=$tail_target rise=last
+meas tran startup_cs_s when v(vbch)=$cs_target rise=last
+meas tran startup_vbn_s when v(vbn_far)=$vbn_target rise=last
 set point = $curplot
 setplot $base
 let startup_iramp_us = {$point}.startup_iramp_s*1e6
 let startup_vref_us = {$point}.startup_vref_s*1e6
-print startup_iramp_us startup_vref_us
+let startup_tail_us = {$point}.startup_tail_s*1e6
+let startup_cs_us = {$point}.startup_cs_s*1e6
+let startup_vbn_us = {$point}.startup_vbn_s*1e6
+let startup_us = max(max(startup_iramp_us, startup_vref_us), max(max(startup_tail_us, startup_cs_us), startup_vbn_us))
+print startup_iramp_us startup_vref_us startup_tail_us startup_cs_us startup_vbn_us startup_us
 
-* ramp current against the trim point (27 C, 1.8 V) at this process
+* ---------------------------------------------------------------------------
+* Ramp current against the trim point (27 C, 1.8 V) at this process
+* ---------------------------------------------------------------------------
 alter vdd dc = 1.8
 option temp=27
 op
@@ -76,7 +126,9 @@ let iramp_drift_pct = (iramp_ua/iramp_trim_ua - 1)*100
 print iramp_trim_ua iramp_drift_pct
 alter vdd dc = $&vcorner
 
-* pin and VRS over the temperature range
+* ---------------------------------------------------------------------------
+* Pin and VRS over the temperature range
+* ---------------------------------------------------------------------------
 dc temp -20 85 5
 let pin_mv = v(iref)*1e3
 let last = length(pin_mv)-1
