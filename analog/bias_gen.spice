@@ -7,7 +7,7 @@
 * kit devices; an instance's own mult would shadow the block's inside m={}.
 .param n_unit     = {mult}
 .param n_amp_load = {8*mult}
-.param n_master   = {217*mult}
+.param n_master   = {220*mult}
 .param n_pbias    = {36*mult}
 .param n_vbn      = {15*mult}
 .param n_vcas     = {15*mult}
@@ -17,7 +17,7 @@
 .param n_line     = {8*mult}
 .param n_op       = {40*mult}
 .param n_level    = {26*mult}
-.param n_fixed    = {61*mult}
+.param n_fixed    = {62*mult}
 .param n_bit0     = {1*mult}
 .param n_bit1     = {2*mult}
 .param n_bit2     = {4*mult}
@@ -49,7 +49,7 @@ XMstart        VDD          IREF         reg_gate     VSS          sky130_fd_pr_
 * ---------------------------------------------------------------------------
 * Copies of the pin current
 * ---------------------------------------------------------------------------
-* DAC mirror. Its unit (W=1 L=8) carries 1/217 of the pin current, 41.6 nA,
+* DAC mirror. Its unit (W=1 L=8) carries 1/220 of the pin current, 41 nA,
 * and every DAC cell is a whole number of units. Rcas puts 0.2 V across
 * each unit, the same in the reference as in the outputs.
 XMcopy         copy_drain   IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=1.15  L=2     ad=0.33  as=0.33  pd=2.88   ps=2.88   mult={n_unit} m={n_unit}
@@ -148,7 +148,8 @@ XCvrs_az       VRS_AZ       VSS          sky130_fd_pr__cap_mim_m3_1 W=20 L=20 mu
 * ---------------------------------------------------------------------------
 * Ramp current trim DAC
 * ---------------------------------------------------------------------------
-* 61 fixed units plus 2^k units for bit k: code 16 gives 77 units (3.2 uA).
+* 62 fixed units plus 2^k units for bit k: code 16 gives 78 units (3.2 uA)
+* and a step of 1/78 (1.28 %), inside the 1.0 to 1.3 % window.
 * Each bit is steered to IRAMP or dumped, so the supply current does not
 * depend on the code.
 XMdac_fix      dac_fix_top  pgate        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=8     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_fixed} m={n_fixed}
