@@ -134,13 +134,15 @@ XMop           VB_OP        VB_OP        VSS          VSS          sky130_fd_pr_
 * ---------------------------------------------------------------------------
 * Vgs multiplier. VRS is a resistor ratio times the Vgs of Mlevel, which
 * sits near its zero-temperature-coefficient point at 4.5 uA, so VRS follows
-* neither the resistor corner nor temperature. VRS_AZ is a tap of the same
-* divider.
+* neither the resistor corner nor temperature. It does follow the process,
+* so VRS is set to 1.255 V at tt to stay near 1.2 V at fast_hot, where the
+* ramp's 1.048 V span would otherwise reach the output stage's floor.
+* VRS_AZ is a tap of the same divider.
 XMplev         lev_top      pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_level} m={n_level}
 XMplev_cas     VRS          pbias_cas    lev_top      VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=2     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_level} m={n_level}
 XMlevel        VRS          level_gate   VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.65  L=2     ad=0.19  as=0.19  pd=1.88   ps=1.88   mult={n_unit} m={n_unit}
 XRped          VRS          VRS_AZ       VSS          sky130_fd_pr__res_high_po_0p35 l=7.06 mult={n_unit} m={n_unit}
-XRtop          VRS_AZ       level_gate   VSS          sky130_fd_pr__res_high_po_0p35 l=132.1 mult={n_unit} m={n_unit}
+XRtop          VRS_AZ       level_gate   VSS          sky130_fd_pr__res_high_po_0p35 l=161.93 mult={n_unit} m={n_unit}
 XRbot          level_gate   VSS          VSS          sky130_fd_pr__res_high_po_0p35 l=458.16 mult={n_unit} m={n_unit}
 XCvrs          VRS          VSS          sky130_fd_pr__cap_mim_m3_1 W=20 L=20 mult={n_unit} m={n_unit}
 XCvrs_az       VRS_AZ       VSS          sky130_fd_pr__cap_mim_m3_1 W=20 L=20 mult={n_unit} m={n_unit}

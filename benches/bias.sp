@@ -58,8 +58,9 @@ Xdrv_smpb  smpb_l 0 0 vlog vlog smpb sky130_fd_sc_hd__buf_8
 * hold capacitors empty, as after power-up
 .ic v(vbth)=0 v(vbch)=0 v(vrefh)=0
 
-* Ramp generator: IRAMP into its virtual ground, VB_OP into its tail and
-* sink mirrors, VRS and VRS_AZ into its reference switches.
+* Ramp generator: IRAMP into its virtual ground, which sits 11 mV above VRS
+* while ramping (set in the control section), VB_OP into its tail and sink
+* mirrors, VRS and VRS_AZ into its reference switches.
 Vvground iramp 0 1.2
 Cop      vb_op  0 0.2p
 Cvrs     vrs    0 0.5p
@@ -67,6 +68,9 @@ Cvrs_az  vrs_az 0 0.5p
 
 .control
 set num_threads=1
+op
+let vground = v(vrs) + 0.011
+alter vvground dc = $&vground
 op
 
 * ---------------------------------------------------------------------------

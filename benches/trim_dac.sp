@@ -24,15 +24,18 @@ Xdrv2  code2 0 0 vlog vlog trim2 sky130_fd_sc_hd__buf_2
 Xdrv1  code1 0 0 vlog vlog trim1 sky130_fd_sc_hd__buf_2
 Xdrv0  code0 0 0 vlog vlog trim0 sky130_fd_sc_hd__buf_2
 
-* ramp generator virtual ground
+* ramp generator virtual ground, 11 mV above VRS while ramping
 Vramp  iramp 0 1.2
 
 Xbias  iref trim4 trim3 trim2 trim1 trim0 vbn vcas vb_tail vb_cs vref vrs vrs_az vb_op iramp vdd 0 bias_gen
 
 .control
 set num_threads=1
-save i(vramp) i(vdd) v(vdd_board)
+save i(vramp) i(vdd) v(vdd_board) v(vrs)
 
+op
+let vground = v(vrs) + 0.011
+alter vramp dc = $&vground
 op
 set base = $curplot
 let vhigh = v(vdd_board)
