@@ -19,7 +19,7 @@ XIb2 az_inner  AZB       VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 a
 XIb3 azb_gate  az_inner  VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult={n_unit} m={n_unit}
 XIb4 azb_gate  az_inner  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
 
-* late copy of az_gate for the band-limit switch, about 2 ns behind
+* late copy of az_gate for the band-limit switch, two slow inverters behind
 XId1 late_inner az_gate    VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
 XId2 late_inner az_gate    VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
 XId3 az_late    late_inner VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
@@ -55,8 +55,9 @@ XSa2 out azb_gate X VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.1
 XSo  out  az_late band_hold VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult={n_unit} m={n_unit}
 XCaz band_hold VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 mult={n_unit} m={n_unit}
 
-* 20 fF stays on the output, so the open-loop pole near 5 MHz band-limits
-* the comparator's noise during the ramp
+* 25 fF stays on the output. With the preamplifier's gain near 45 it puts the
+* open-loop pole near 5 MHz, which band-limits the comparator's noise during
+* the ramp at the cost of about 20 ns of decision delay.
 XCramp out VSS sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 mult={n_unit} m={n_unit}
 
 * ---------------------------------------------------------------------------

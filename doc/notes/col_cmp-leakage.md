@@ -19,4 +19,4 @@ a plain transmission gate does not conduct at 0.9 V from a 1.62 V supply (the pl
 more than 1 V of Vsg). They leak little. Before the decision the preamplifier output is low,
 so both halves of the X switch are reverse-biased. The held biases sit within millivolts of
 their shared nets, so their switches see almost no drain-source voltage. The measured VREFH
-droop over 7.75 us is 3.5 uV at fast_hot (`droop.vrefh_droop_mv`).
+droop over 7.75 us is 3.7 uV at fast_hot (`droop.vrefh_droop_mv`, schematic).

@@ -21,6 +21,6 @@ The following failures were seen in `benches/cmp_tran.sp` (flip at about 6.64 us
 
 ## 3. Result
 
-The comparator's supply current now changes by -0.016, -0.035 and +0.010 uA across the flip at
+The comparator's supply current now changes by -0.024, -0.033 and -0.008 uA across the flip at
 tt, slow_cold and fast_hot (`cmp_tran.cs_current_step_ua`, mean 1.0 to 0.6 us before the flip
-against 0.3 to 0.5 us after it). A plain stage would step by 2 uA.
+against 0.3 to 0.5 us after it, schematic). A plain stage would step by 2 uA.
