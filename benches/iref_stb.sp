@@ -68,16 +68,6 @@ alter @r.xbias.xrcs_lead.x0.rhead[resistance] = 1e15
 alter @r.xbias.xrvref_lead.x0.rbody[resistance] = 1e15
 alter @r.xbias.xrvref_lead.x0.rhead[resistance] = 1e15
 
-* closed-form margin of the known loop
-let a0 = 100
-let w1 = 2*pi*100e3
-let w2 = 2*pi*20e6
-let qa = 1/(w1^2*w2^2)
-let qb = 1/w1^2 + 1/w2^2
-let qc = 1 - a0^2
-let wu = sqrt((-qb + sqrt(qb^2 - 4*qa*qc))/(2*qa))
-let probe_expected_deg = 180 - (atan(wu/w1) + atan(wu/w2))*180/pi
-
 * ---------------------------------------------------------------------------
 * Margins at the largest and smallest pin and line capacitances
 * ---------------------------------------------------------------------------
@@ -159,9 +149,24 @@ let cs_unity_mhz = crossings[2]/1e6
 let vref_unity_mhz = crossings[3]/1e6
 print tail_margin_deg cs_margin_deg vref_margin_deg servo_margin_deg tail_unity_mhz cs_unity_mhz vref_unity_mhz
 
-* probe check
+* probe check against the closed-form margin of the known loop
+let a0 = 100
+let w1 = 2*pi*100e3
+let w2 = 2*pi*20e6
+let qa = 1/(w1^2*w2^2)
+let qb = 1/w1^2 + 1/w2^2
+let qc = 1 - a0^2
+let wu = sqrt((-qb + sqrt(qb^2 - 4*qa*qc))/(2*qa))
+let probe_expected_deg = 180 - (atan(wu/w1) + atan(wu/w2))*180/pi
 let probe_measured_deg = margins[4]
 let probe_error_deg = probe_measured_deg - probe_expected_deg
 print probe_expected_deg probe_measured_deg probe_error_deg
+
+* A probe that misreads the known loop by more than 0.5 deg voids the margins.
+if abs(probe_error_deg) > 0.5
+  let phase_margin_deg = 0
+  let servo_margin_deg = 0
+end
+print phase_margin_deg servo_margin_deg
 .endc
 .end
