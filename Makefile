@@ -1,12 +1,14 @@
 # ---------------------------------------------------------------------------
-# Makefile: reaslope build and checks
+# Makefile: reaslope build, benches and checks
 # ---------------------------------------------------------------------------
 RTL = rtl/seq.sv rtl/gray_cnt.sv rtl/col_latch.sv rtl/clock_gate.sv rtl/readout.sv rtl/reaslope_logic.sv
+CONFIG = signoff/reaslope.toml
 
-.PHONY: all rtl test clean
+.PHONY: all rtl unit test clean
 
+# row bench at typical: each column's input and code
 all: rtl
-	signoff sim signoff/reaslope.toml sink --corner tt
+	signoff sim $(CONFIG) row --corner tt
 
 rtl: build/rtl/row_logic
 
@@ -14,8 +16,12 @@ build/rtl/row_logic: $(RTL) benches/logic/row_logic.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-test: rtl
-	signoff run signoff/reaslope.toml
+# tests of the project's own measurement scripts
+unit:
+	python3 -m unittest discover -s tests -p 'test_*.py'
+
+test: rtl unit
+	signoff run $(CONFIG)
 
 clean:
 	rm -rf build

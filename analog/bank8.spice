@@ -37,6 +37,10 @@ Cbias_tail   VB_TAIL_FAR AVSS 2p
 Cbias_cs     VB_CS_FAR   AVSS 2p
 Cbias_vref   VREF_FAR    AVSS 2p
 
+* sink gates of the 248 columns not simulated
+Cgate_vbn    VBN_FAR     AVSS 34p
+Cgate_vcas   VCAS_FAR    AVSS 4.5p
+
 * Ramp load of the 248 columns not simulated: Cr in series with the rest
 * of X (Cs and the comparator input), since X floats from AZ off onwards.
 * Rx_idle only gives the lumped X a DC level.
@@ -49,8 +53,12 @@ Rx_idle    x_idle AVSS   1g
 Cline_pre  PRE  AVSS 7.5p
 Cline_az   AZ   AVSS 3.4p
 Cline_azb  AZB  AVSS 3.4p
-Cline_smp  SMP  AVSS 3.4p
-Cline_smpb SMPB AVSS 3.4p
+Cline_smp  SMP  AVSS 2.8p
+Cline_smpb SMPB AVSS 2.8p
+
+* Sampled-bias switches, drivers and hold caps of the 248 columns not
+* simulated, which load the bias nets while SMP is high
+Xsbias_idle VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB vbth_idle vbch_idle vrefh_idle VDD_FAR VSS_FAR col_sbias mult=248
 
 * eight columns at the far end
 Xcol0 COL0 RAMP_FAR VBN_FAR VCAS_FAR PRE VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB AZ AZB CMPO0 VDD_FAR VSS_FAR column

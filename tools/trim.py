@@ -22,7 +22,7 @@ import rowcheck  # noqa: E402
 
 MID_CODE = 16
 LAST_CODE = 31
-STEP = 0.013
+STEP = 1 / 78          # DAC unit over the 78 units at the mid code
 LEVELS_V = (0.1, 0.7)
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
