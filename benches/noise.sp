@@ -3,11 +3,14 @@ noise: input-referred column noise, an ESTIMATE from .noise plus computed kT/C
 * noise.sp: column noise estimate, term by term
 * ---------------------------------------------------------------------------
 * ngspice has no periodic noise analysis and its devices are silent in
-* transient, so every figure here is an estimate. Each term comes from .noise
-* of the circuit in its own phase, integrated from f_low = 10 kHz. Auto-zero
-* and the decision are at most 7.65 us apart, and a first difference over that
-* interval passes the OTA's flicker noise and the slow noise of the line and
-* the ramp as a high-pass near 1/(2 pi 1.78 * 7.65 us) = 12 kHz.
+* transient, so every figure here is an estimate from .noise of the circuit
+* in its own phase.
+*
+* The code follows the change of COL and RAMP from the instant AZ opens
+* (count 504) to the decision (count 704 + code), so the ramp and line
+* spectra are weighted by 4 sin^2(pi f T) and integrated from 1 Hz to 10 GHz
+* at T for codes 4, 512 and 1023, and the largest is kept. The auto-zero
+* sample and the comparator are integrated over their own bands from 10 kHz.
 *
 * The res_high_po resistors of ramp_gen and bias_gen were checked to make
 * noise here (ramp_gen's Rz gives 28 uV at RAMP while ramping, tt), and no
@@ -98,13 +101,14 @@ Lz_b    xcmp_b.out xcmp_b.band_hold 1e9
 * ---------------------------------------------------------------------------
 * Both from the ramp benches' bias (bias_gen at trim code 16), whose noise on
 * IRAMP, VRS and VRS_AZ is counted with the ramp's. Ramping: C_int has no DC
-* path, so a 10 kH choke with a level shift from IRAMP to RAMP sets mid-span;
-* it is open above 1 kHz, and X of every column floats. In reset the
+* path, so a choke with a level shift from IRAMP to RAMP sets mid-span. At
+* 10 TH it stays open down to 10 mHz, so IRAMP noise is integrated on C_int
+* over the whole band, and X of every column floats. In reset the
 * comparators hold X and the ramp sits at VRS_AZ.
 Xbias_r line_high line_low line_low line_low line_low vrs_r vrs_az_r vb_op_r iramp_r vdd ramp_bias
 Xramp_r iramp_r vrs_r vrs_az_r line_low line_high line_high vb_op_r ramp_r vdd 0 ramp_gen
 Xload_r ramp_r ramp_load rx=1e12
-Lfb_r   iramp_r shift_r 10k
+Lfb_r   iramp_r shift_r 1e13
 vsh_r   shift_r ramp_r dc 0.525 ac 0
 
 Xbias_s line_high line_low line_low line_low line_low vrs_s vrs_az_s vb_op_s iramp_s vdd ramp_bias
@@ -122,7 +126,7 @@ iop_q   vdd vb_op_q 10u
 XDop_q  vb_op_q vb_op_q 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xramp_q iramp_q vrs_q vrs_az_q line_low line_high line_high vb_op_q ramp_q vdd 0 ramp_gen
 Xload_q ramp_q ramp_load rx=1e12
-Lfb_q   iramp_q shift_q 10k
+Lfb_q   iramp_q shift_q 1e13
 vsh_q   shift_q ramp_q dc 0.525 ac 0
 
 * ---------------------------------------------------------------------------
@@ -197,30 +201,30 @@ set cmp_value = "$&total"
 * C: ramp while ramping, in reset, and from quiet references
 * ---------------------------------------------------------------------------
 alter vsh_r acmag = 1
-noise v(ramp_r) vsh_r dec 20 10k 10g
-let total = onoise_total
-set ramp_run_value = "$&total"
+noise v(ramp_r) vsh_r dec 50 1 10g
+setplot previous
+set ramp_plot = $curplot
 alter vsh_r acmag = 0
 
 alter vin_s acmag = 1
-noise v(ramp_s) vin_s dec 20 10k 10g
-let total = onoise_total
-set ramp_reset_value = "$&total"
+noise v(ramp_s) vin_s dec 50 1 10g
+setplot previous
+set reset_plot = $curplot
 alter vin_s acmag = 0
 
 alter vsh_q acmag = 1
-noise v(ramp_q) vsh_q dec 20 10k 10g
-let total = onoise_total
-set ramp_quiet_value = "$&total"
+noise v(ramp_q) vsh_q dec 50 1 10g
+setplot previous
+set quiet_plot = $curplot
 alter vsh_q acmag = 0
 
 * ---------------------------------------------------------------------------
 * D: column line at the pin
 * ---------------------------------------------------------------------------
 alter vpix_d acmag = 1
-noise v(col_d) vpix_d dec 20 10k 10g
-let total = onoise_total
-set line_value = "$&total"
+noise v(col_d) vpix_d dec 50 1 10g
+setplot previous
+set line_plot = $curplot
 alter vpix_d acmag = 0
 
 * ---------------------------------------------------------------------------
@@ -263,23 +267,69 @@ alter vbch_h acmag = 0
 alter vrefh_h acmag = 1
 
 * ---------------------------------------------------------------------------
+* C, D: double-sampled spectra
+* ---------------------------------------------------------------------------
+* Each bin takes its mean power density times the exact integral of
+* 4 sin^2(pi f T) over the bin, so the weight needs no fine grid where it
+* oscillates. T is the time from AZ opening to the decision at each code.
+setplot $ramp_plot
+let hz       = real(frequency)
+let bins     = length(hz) - 1
+let f_lo     = hz[0,bins-1]
+let f_hi     = hz[1,bins]
+let psd_run  = onoise_spectrum^2
+let psd_rst  = {$reset_plot}.onoise_spectrum^2
+let psd_qt   = {$quiet_plot}.onoise_spectrum^2
+let psd_col  = {$line_plot}.onoise_spectrum^2
+let bin_run  = 0.5*(psd_run[0,bins-1] + psd_run[1,bins])
+let bin_qt   = 0.5*(psd_qt[0,bins-1] + psd_qt[1,bins])
+let bin_col  = 0.5*(psd_col[0,bins-1] + psd_col[1,bins])
+let codes    = vector(3)
+let codes[1] = 512
+let codes[2] = 1023
+let codes[0] = 4
+let run_cds  = vector(3)
+let qt_cds   = vector(3)
+let col_cds  = vector(3)
+let k = 0
+while k < 3
+  let span   = (704 + codes[k] - 504)*6.25e-9
+  let weight = 2*(f_hi - f_lo) - (sin(2*pi*f_hi*span) - sin(2*pi*f_lo*span))/(pi*span)
+  let run_cds[k] = 1e6*sqrt(mean(bin_run*weight)*bins)
+  let qt_cds[k]  = 1e6*sqrt(mean(bin_qt*weight)*bins)
+  let col_cds[k] = 1e6*sqrt(mean(bin_col*weight)*bins)
+  let k = k + 1
+end
+
+* The AZ instant falls in reset and the decision while ramping. Above 1/T
+* the two samples are independent, so the ramping spectrum stands for both
+* only while the two modes carry the same noise there; both are printed.
+let width   = (f_lo ge 100e3)*(f_hi - f_lo)
+let bin_rst = 0.5*(psd_rst[0,bins-1] + psd_rst[1,bins])
+let ramp_run_hf_uv   = 1e6*sqrt(mean(bin_run*width)*bins)
+let ramp_reset_hf_uv = 1e6*sqrt(mean(bin_rst*width)*bins)
+
+* ---------------------------------------------------------------------------
 * terms referred to the input (uV rms)
 * ---------------------------------------------------------------------------
-* Cs and Cr are the same unit, so the ramp reaches the input at unity. COL
-* noise is sampled when AZ opens and again at the decision, independent above
-* f_low, hence the square root of two.
+* Cs and Cr are the same unit, so the ramp reaches the input at unity, and
+* COL at unity by definition.
 let gain           = $gain_value
 let cx_over_cs     = $gain_value/$gain_col_value
 let ktc_uv         = 1e6*$ktc_value
 let az_x_uv        = 1e6*$az_value
 let cmp_x_uv       = 1e6*$cmp_value/gain
-let ramp_run_uv    = 1e6*$ramp_run_value
-let ramp_reset_uv  = 1e6*$ramp_reset_value
-let ramp_quiet_uv  = 1e6*$ramp_quiet_value
 let az_uv          = az_x_uv*cx_over_cs
 let cmp_uv         = cmp_x_uv*cx_over_cs
-let ramp_uv        = sqrt(ramp_run_uv^2 + ramp_reset_uv^2)
-let line_uv        = sqrt(2)*1e6*$line_value
+let ramp_dark_uv   = run_cds[0]
+let ramp_mid_uv    = run_cds[1]
+let ramp_full_uv   = run_cds[2]
+let ramp_uv        = vecmax(run_cds)
+let ramp_quiet_uv  = vecmax(qt_cds)
+let line_dark_uv   = col_cds[0]
+let line_mid_uv    = col_cds[1]
+let line_full_uv   = col_cds[2]
+let line_uv        = vecmax(col_cds)
 let unsettled      = $unsettled_value
 let f3db_mhz       = $f3db_value/1e6
 let gain_tail      = $gain_tail_value
@@ -290,7 +340,8 @@ let bias_uv        = bias_x_uv*cx_over_cs
 let input_noise_uv = sqrt(az_uv^2 + cmp_uv^2 + ramp_uv^2 + line_uv^2 + bias_uv^2)
 let quant_uv       = 1000/sqrt(12)
 print gain cx_over_cs ktc_uv f3db_mhz unsettled gain_tail gain_cs gain_ref
-print az_x_uv cmp_x_uv ramp_run_uv ramp_reset_uv ramp_quiet_uv
+print az_x_uv cmp_x_uv ramp_dark_uv ramp_mid_uv ramp_full_uv ramp_quiet_uv
+print ramp_run_hf_uv ramp_reset_hf_uv line_dark_uv line_mid_uv line_full_uv
 print az_uv cmp_uv ramp_uv line_uv bias_uv input_noise_uv quant_uv
 .endc
 .end

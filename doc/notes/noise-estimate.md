@@ -3,54 +3,86 @@
 ## 1. Method
 
 `benches/noise.sp` gives an ESTIMATE. ngspice has no periodic noise analysis and its devices are
-silent in transient, so each term comes from .noise of the circuit in its own phase, integrated
-from 10 kHz upward, and is referred to the input at the macro pin. The lower limit stands for the
-first difference between auto-zero and the decision, at most 7.65 us apart, which removes slower
-noise. The following table describes each term.
+silent in transient, so each term comes from .noise of the circuit in its own phase and is
+referred to the input at the macro pin. Quantisation (quant_uv, 289 uV) is printed apart and is
+not in the total. The following table describes each term.
 
-| figure | circuit in .noise | output | referred by |
-|---|---|---|---|
-| az_uv | OTA in unity feedback through the AZ switch, Cs, Cr and wire on X | X | C_X/Cs |
-| cmp_uv | comparator open loop at its trip point (1 GH chokes close the auto-zero paths at DC) | preamplifier output | 1/gain, then C_X/Cs |
-| ramp_uv | ramp_gen with the ramp benches' bias (bias_gen) and the 256-column load, ramping and in reset | RAMP | 1 (Cr = Cs), the two in RSS |
-| line_uv | sink with its VBN branch and the 23 pF of the bank's VBN load, panel line, bump, pad | COL | square root of 2 (sampled at AZ and at the decision) |
-| bias_uv | kT/C of one hold cap (R and MIM over all frequencies) times the share that the auto-zero loop has not followed 100 ns after SMP opens | | C_X/Cs |
+| figure | circuit in .noise | output | band | referred by |
+|---|---|---|---|---|
+| az_uv | OTA in unity feedback through the AZ switch, Cs, Cr and wire on X | X | 10 kHz to 10 GHz | C_X/Cs |
+| cmp_uv | comparator open loop at its trip point (1 GH chokes close the auto-zero paths at DC) | preamplifier output | 10 kHz to 10 GHz | 1/gain, then C_X/Cs |
+| ramp_uv | ramp_gen ramping, with the ramp benches' bias (bias_gen, trim code 16) and the 256-column load | RAMP | 1 Hz to 10 GHz, double-sampled | 1 (Cr = Cs) |
+| line_uv | sink with its VBN branch and the 23 pF of the bank's VBN load, panel line, bump, pad | COL | 1 Hz to 10 GHz, double-sampled | 1 |
+| bias_uv | kT/C of one hold cap times the share that the auto-zero loop has not followed 100 ns after SMP opens | | all | C_X/Cs |
 
 C_X/Cs is the ratio of the preamplifier's gain from VREFH to its gain from COL at the trip point
 (2.03 to 2.05). The held biases reach the comparators from noiseless sources, since a hold cap
 keeps a frozen sample after SMP opens. The pixel is outside the column's noise, so its follower is
-a noiseless 10 kohm source. Quantisation (quant_uv, 289 uV) is printed apart and is not in the
-total. The comparator's gain stage only narrows the band further, so cmp_uv errs high.
+a noiseless 10 kohm source.
 
-The res_high_po resistors in these paths (ramp_gen's Rz, bias_gen's dividers) make noise in
-.noise. No res_xhigh_po is in them. The g5v0d10v5 devices in them are saturated cascodes or off.
+### 1.1 Double sampling of COL and RAMP
+
+The code is set by the change of COL and of RAMP between the instant AZ opens (count 504) and the
+decision (count 704 + code). A noise voltage with one-sided density S(f) at COL or RAMP therefore
+reaches the code with the variance
+
+    var(T) = integral of S(f) * 4 sin^2(pi f T) df,    T = (200 + code) * 6.25 ns
+
+which is the difference transfer |1 - exp(-j 2 pi f T)|^2. Noise well below 1/T cancels, and
+noise well above it counts twice, once for each sample. While the ramp runs, IRAMP flows into
+C_int, so its noise reaches RAMP as i_n/(2 pi f C_int) and the weight turns it into the charge
+that IRAMP noise adds over T. In the ramping circuit the DC path across C_int is a 10 TH choke,
+which is open down to 10 mHz, so this holds over the whole band.
+
+The spectra are taken from 1 Hz to 10 GHz at 50 points a decade. Each bin takes its mean density
+times the exact integral of the weight over the bin, 2(f2 - f1) - (sin 2 pi f2 T - sin 2 pi f1 T)/(pi T),
+so the weight needs no fine grid where it oscillates. The deck evaluates T for codes 4, 512 and
+1023 (1.275, 4.45 and 7.644 us), prints each (ramp_dark_uv, ramp_mid_uv, ramp_full_uv and the
+same for the line), and keeps the largest as ramp_uv and line_uv.
+
+IRAMP noise is integrated over the whole of T, although the ramp only integrates from RRST off
+(count 680), so the ramp term errs high, most at dark. The AZ instant falls while the ramp is in
+reset, and only the decision falls while it ramps. Above 1/T the two samples are independent,
+and the ramping spectrum stands for both. The deck prints both modes' noise above 100 kHz
+(ramp_run_hf_uv, ramp_reset_hf_uv) to show that they agree. No comparator band is applied to
+COL or RAMP, which also errs high for their noise above a few MHz.
+
+The auto-zero sample (az_uv) is white over the loop's band and taken once, and the comparator
+term (cmp_uv) is integrated over its own band, both from 10 kHz as before.
 
 ## 2. Results
 
-The following figures come from the schematic, in uV rms at the input.
+The following figures come from `signoff sim` of benches/noise.sp on the schematic, with ramp_gen
+and col_cmp as of commit 1d2bcbe, in uV rms at the input.
 
 | figure | tt | slow_cold | fast_hot | budget |
 |---|---|---|---|---|
 | az_uv | 226 | 168 | 269 | 290 |
 | cmp_uv | 154 | 128 | 189 | 130 |
-| ramp_uv | 578 | 540 | 589 | 85 |
-| ramp_quiet_uv (ramp_gen alone, ramping) | 128 | 117 | 142 | |
-| line_uv | 171 | 158 | 175 | 60 |
+| ramp_dark_uv | 415 | 378 | 432 | |
+| ramp_mid_uv | 580 | 542 | 593 | |
+| ramp_full_uv (ramp_uv) | 776 | 736 | 789 | 85 |
+| ramp_quiet_uv (ramp_gen alone) | 181 | 165 | 200 | |
+| ramp_run_hf_uv | 273 | 247 | 285 | |
+| ramp_reset_hf_uv | 267 | 241 | 276 | |
+| line_dark_uv | 134 | 122 | 139 | |
+| line_full_uv (line_uv) | 171 | 157 | 175 | 60 |
 | bias_uv | 14 | 16 | 18 | 30 |
-| input_noise_uv | 662 | 601 | 697 | limit 400 |
+| input_noise_uv | 840 | 782 | 873 | limit 400 |
 
-The row is missed at every corner. The comparator's own terms (az_uv and cmp_uv) come to 273,
-212 and 329 uV, inside the 348 uV budget as a pair but with cmp_uv above its share at fast_hot.
+The row is missed at every corner. The largest term is the ramp at full scale, and it grows with
+T, because the flicker noise of IRAMP integrates into a slope error. With a 10 kHz lower limit
+and no weighting the same deck had given 662 uV at tt (ramp 578, line 171).
 
 ## 3. Causes of the miss
 
-**Ramp.** Flicker noise of bias_gen's small mirror devices (the IREF input device and its copy)
-reaches IRAMP and VRS, and the integrator turns IRAMP noise into a ramp error that grows with
-time. With quiet references ramp_gen alone gives 117 to 142 uV, still above the 85 uV share, led
-by its output-stage sink and input pair.
+**Ramp.** Per-device spectra at tt and T = 7.644 us show the flicker noise of bias_gen's IREF
+input device (Min, 486 uV) and its copy for the DAC master (Mcopy, 457 uV) as the largest
+sources. Both are 2.3 um2 nfet_01v8, and their noise reaches IRAMP one to one. Next come VRS
+and its sources: Mlevel (227 uV), the copy for the bias master (Mcopy2, 203 uV), XRtop (104 uV)
+and Mplev (85 uV). With quiet references ramp_gen alone gives 165 to 200 uV, led by the thermal
+noise of its output-stage sink (98 uV), the ramp load's wire (81 uV) and its input pair (63 uV
+each), most of it above 1 MHz.
 
-**Line.** The VBN branch and the sink's source device are small-area nfet_01v8, whose flicker
-noise dominates COL above 10 kHz.
-
-Both terms fall steeply with the lower limit of the integration, so they are the least certain
-part of the estimate. They belong to bias_gen, ramp_gen and col_sink, not to the comparator.
+**Line.** The VBN diode (125 uV) and the sink's source device (87 uV), both nfet_01v8 W=2 L=2,
+lead. The panel line's own resistors give 77 uV together, mostly the section next to the bump.
