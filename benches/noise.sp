@@ -45,16 +45,6 @@ ics   vdd vb_cs 2u
 XDc   vb_cs vb_cs 0 0     sky130_fd_pr__nfet_01v8 W=2 L=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
 vref  vref 0 0.9
 
-* sink bias, one branch of the VBN leg at 3.75 uA and its cascode level
-ivbn  vdd vbn_top 3.75u
-XDcas vbn_top vcas vbn_drain 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDvbn vbn_drain vbn 0 0       sky130_fd_pr__nfet_01v8      W=2 L=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Rvbn  vbn_top vbn 1k noisy=0
-vcas  vcas 0 1.2
-
-* VBN also drives the sinks of the other 255 columns, 91 fF of gate each
-Cvbn_bank vbn 0 23p
-
 * Held biases. After SMP opens each hold cap keeps a frozen sample, which has
 * no noise of its own in any later phase, so the comparators below take them
 * from noiseless sources set to the bench biases' levels. Their kT/C is the
@@ -135,12 +125,28 @@ vsh_q   shift_q ramp_q dc 0.525 ac 0
 * The pixel is outside the column's noise, so its follower is a noiseless
 * 10 kohm source (about 1/gm at 15 uA). Its select device, a fully-on
 * g5v0d10v5, would read negative thermal noise. The line's resistors and the
-* sink make noise, and PRE is off.
+* sink make noise, and PRE is off. The sink is biased as in the bank, from
+* bias_gen over 14 mm of wire with the other 255 sinks on VBN and VCAS.
+Xiref_d iref_d 0 board_iref
+Xbias_d iref_d line_high line_low line_low line_low line_low vbn_d vcas_d tail_d cs_d vref_d
++       vrs_d vrs_az_d op_d iramp_d vdd 0 bias_gen
+vgnd_d  iramp_d 0 1.2
+Ctail_d tail_d 0 4p
+Ccs_d   cs_d   0 4p
+Cvref_d vref_d 0 8p
+Cop_d   op_d   0 0.2p
+Rwn_d   vbn_d  vbn_far_d  500
+Rwc_d   vcas_d vcas_far_d 500
+Cwn_d   vbn_far_d  0 2p
+Cwc_d   vcas_far_d 0 2p
+vbank_d bank_d 0 1.0
+Xbank_d bank_d vbn_far_d vcas_far_d line_low 0 col_sink mult=255
+
 vpix_d  pix_d 0 dc 1.4 ac 0
 Rsf_d   pix_d far_d 10k noisy=0
 Xline_d far_d chip_d column_line
 Xbump_d chip_d col_d bump
-Xsink_d col_d vbn vcas line_low 0 col_sink
+Xsink_d col_d vbn_far_d vcas_far_d line_low 0 col_sink
 Xcds_d  col_d ramp_d x_d col_cds
 vramp_d ramp_d 0 1.184
 Rx_d    x_d 0 1g noisy=0

@@ -12,7 +12,7 @@ not in the total. The following table describes each term.
 | az_uv | OTA in unity feedback through the AZ switch, Cs, Cr and wire on X | X | 10 kHz to 10 GHz | C_X/Cs |
 | cmp_uv | comparator open loop at its trip point (1 GH chokes close the auto-zero paths at DC) | preamplifier output | 10 kHz to 10 GHz | 1/gain, then C_X/Cs |
 | ramp_uv | ramp_gen ramping, with the ramp benches' bias (bias_gen, trim code 16) and the 256-column load | RAMP | 1 Hz to 10 GHz, double-sampled | 1 (Cr = Cs) |
-| line_uv | sink with its VBN branch and the 23 pF of the bank's VBN load, panel line, bump, pad | COL | 1 Hz to 10 GHz, double-sampled | 1 |
+| line_uv | sink biased from bias_gen over 14 mm of wire with the other 255 sinks on VBN and VCAS, panel line, bump, pad | COL | 1 Hz to 10 GHz, double-sampled | 1 |
 | bias_uv | kT/C of one hold cap times the share that the auto-zero loop has not followed 100 ns after SMP opens | | all | C_X/Cs |
 
 C_X/Cs is the ratio of the preamplifier's gain from VREFH to its gain from COL at the trip point
@@ -65,14 +65,17 @@ and col_cmp as of commit 1d2bcbe, in uV rms at the input.
 | ramp_quiet_uv (ramp_gen alone) | 181 | 165 | 200 | |
 | ramp_run_hf_uv | 273 | 247 | 285 | |
 | ramp_reset_hf_uv | 267 | 241 | 276 | |
-| line_dark_uv | 134 | 122 | 139 | |
-| line_full_uv (line_uv) | 171 | 157 | 175 | 60 |
+| line_dark_uv | 157 | 161 | 153 | |
+| line_full_uv (line_uv) | 215 | 227 | 201 | 60 |
 | bias_uv | 14 | 16 | 18 | 30 |
-| input_noise_uv | 840 | 782 | 873 | limit 400 |
+| input_noise_uv | 850 | 799 | 878 | limit 400 |
 
 The row is missed at every corner. The largest term is the ramp at full scale, and it grows with
 T, because the flicker noise of IRAMP integrates into a slope error. With a 10 kHz lower limit
-and no weighting the same deck had given 662 uV at tt (ramp 578, line 171).
+and no weighting the same deck had given 662 uV at tt (ramp 578, line 171). The line term had
+then been taken from a bench copy of the VBN branch fed by an ideal current source, which left
+out the noise that bias_gen's own mirrors put on VBN. With the sink biased from bias_gen as in
+the bank it is 215 uV at tt, against 171 uV from the bench copy.
 
 ## 3. Causes of the miss
 
@@ -84,5 +87,6 @@ and Mplev (85 uV). With quiet references ramp_gen alone gives 165 to 200 uV, led
 noise of its output-stage sink (98 uV), the ramp load's wire (81 uV) and its input pair (63 uV
 each), most of it above 1 MHz.
 
-**Line.** The VBN diode (125 uV) and the sink's source device (87 uV), both nfet_01v8 W=2 L=2,
-lead. The panel line's own resistors give 77 uV together, mostly the section next to the bump.
+**Line.** With the bench copy of the VBN branch, its diode (125 uV) and the sink's source device
+(87 uV), both nfet_01v8 W=2 L=2, led. bias_gen adds the noise of its pbias mirror on VBN. The
+panel line's own resistors give 77 uV together, mostly the section next to the bump.
