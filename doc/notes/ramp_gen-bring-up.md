@@ -56,58 +56,60 @@ A second run uses the trim code that brings the first run's slope nearest 160 mV
 
 The following table gives the schematic figures of ramp_stb at each corner.
 
-| Figure               | tt    | slow_cold | fast_hot |
-|----------------------|-------|-----------|----------|
-| phase_margin_deg     | 72.9  | 80.3      | 65.8     |
-| pm_reset_held_deg    | 72.9  | 80.3      | 65.8     |
-| pm_reset_float_deg   | 82.1  | 89.7      | 74.5     |
-| pm_ramp_deg          | 80.1  | 86.6      | 74.4     |
-| ugf_reset_mhz        | 2.78  | 2.85      | 2.74     |
-| ugf_ramp_mhz         | 2.89  | 3.38      | 3.22     |
-| dc_gain_db           | 67.2  | 70.5      | 50.9     |
-| ramp_bottom_v        | 0.146 | 0.195     | 0.092    |
-| probe_error_deg      | -0.015 | -0.015   | -0.015   |
+| Figure               | tt     | slow_cold | fast_hot |
+|----------------------|--------|-----------|----------|
+| phase_margin_deg     | 72.9   | 80.1      | 66.0     |
+| pm_reset_held_deg    | 72.9   | 80.1      | 66.0     |
+| pm_reset_float_deg   | 82.1   | 89.5      | 74.7     |
+| pm_ramp_deg          | 80.3   | 87.0      | 74.5     |
+| ugf_reset_mhz        | 2.81   | 2.87      | 2.75     |
+| ugf_ramp_mhz         | 3.21   | 3.50      | 3.24     |
+| dc_gain_db           | 70.8   | 69.9      | 63.5     |
+| reset_level_v        | 1.249  | 1.297     | 1.193    |
+| ramp_bottom_v        | 0.205  | 0.254     | 0.148    |
+| probe_error_deg      | -0.015 | -0.015    | -0.015   |
 
 The worst margin is always in reset with X held, where 51 pF of Cr loads RAMP directly. The
 specification's limit of 55 degrees is met at every corner. dc_gain_db is the lowest loop
-gain of the three ramping cases, which is always the bottom of the span.
+gain of the three ramping cases.
 
 The following table gives the schematic figures of ramp_tran at each corner.
 
 | Figure                   | tt     | slow_cold | fast_hot |
 |--------------------------|--------|-----------|----------|
-| slope_mv_per_us          | 160.65 | 142.94    | 180.35   |
-| start_v                  | 1.189  | 1.236     | 1.137    |
-| end_v                    | 0.143  | 0.305     | 0.004    |
-| max_dev_mv               | 0.50   | 0.22      | 45.5     |
-| supply_ua                | 113.2  | 104.0     | 114.5    |
-| reset_supply_ua          | 124.3  | 114.3     | 133.4    |
-| bias_supply_ua           | 60.2   | 59.6      | 61.0     |
-| ramp_bias_uw             | 312    | 265       | 347      |
+| slope_mv_per_us          | 160.52 | 142.73    | 181.55   |
+| start_v                  | 1.249  | 1.297     | 1.193    |
+| end_v                    | 0.204  | 0.368     | 0.024    |
+| max_dev_mv               | 0.44   | 0.22      | 14.0     |
+| supply_ua                | 114.1  | 104.7     | 119.1    |
+| reset_supply_ua          | 124.9  | 115.0     | 133.9    |
+| bias_supply_ua           | 68.0   | 66.8      | 69.2     |
+| ramp_bias_uw             | 328    | 278       | 373      |
 | trimmed_code             | 16     | 25        | 7        |
-| trimmed_slope_mv_per_us  | 160.65 | 159.64    | 160.88   |
-| trimmed_end_v            | 0.143  | 0.196     | 0.092    |
-| trimmed_max_dev_mv       | 0.50   | 0.26      | 1.99     |
+| trimmed_slope_mv_per_us  | 160.52 | 159.19    | 161.07   |
+| trimmed_end_v            | 0.204  | 0.260     | 0.145    |
+| trimmed_max_dev_mv       | 0.44   | 0.26      | 0.70     |
 
 The slope at code 16 follows the MIM corner (C_int high at slow_cold, low at fast_hot). At
 fast_hot the untrimmed ramp reaches the bottom rail before count 1727, so max_dev_mv there
-measures the clipping. Ramp and bias draw 312 uW at tt, inside the 400 uW of the specification.
+measures the clipping. Ramp and bias draw 328 uW at tt, inside the 400 uW of the
+specification, and the ramp amplifier alone 114 uA while counting (125 uA in reset).
 
 ## 4. Span and headroom
 
-The ramp must fall through 24 + 1024 counts, 1.048 V at 160 mV/us, from VRS. With VRS at 1.2 V
-it ends at 0.152 V. At slow_cold VRS is 1.236 V, so the trimmed ramp ends at 0.196 V with a loop
-gain of 70.5 dB there, and the 0.15 V floor itself is not reached at 1.62 V. To check the floor,
-ramp_stb was run once at slow_cold with the level shifts of the middle and bottom cases set to
-1.13 V and 1.1 V (RAMP at 0.115 V and 0.145 V). The loop gain read 64.4 dB and 67.9 dB. That
-variant of the deck was not kept.
+The ramp must fall through 24 + 1024 counts, 1.048 V at 160 mV/us, from VRS. The trimmed
+ramp ends at 0.204 V at tt, 0.260 V at slow_cold and 0.145 V at fast_hot, with a loop gain of
+at least 63.5 dB at the bottom of the span (ramp_stb). Because VRS is 1.297 V at slow_cold,
+the 0.15 V floor itself is not reached at 1.62 V there. To check it, ramp_stb was run once at
+slow_cold with the level shifts of the middle and bottom cases set to 1.18 V and 1.15 V (RAMP
+at 0.124 V and 0.154 V). The loop gain read 65.5 dB and 68.3 dB. That variant of the deck was
+not kept.
 
 An untrimmed ramp up to 20 % steep falls 1.258 V over the same counts and cannot stay above the
-floor. It reaches 0.15 V after about 870 counts of 1.2 mV, near code 850, so inputs up to about
-0.84 V convert before it clips. The untrimmed bench levels stop at 0.8 V, which stays inside.
-The fast_hot run at code 16 (180 mV/us, 12.7 % steep) shows this clipping.
-
-At fast_hot the span is not met. See ramp_gen-span-bottom.md.
+floor. From VRS = 1.25 V it reaches 0.15 V after about 920 counts of 1.2 mV, near code 900,
+so inputs up to about 0.89 V convert before it clips. The untrimmed bench levels stop at
+0.8 V, which stays inside. The fast_hot run at code 16 (181.6 mV/us, 13.5 % steep) shows this
+clipping.
 
 ## 5. Failures met
 
@@ -129,6 +131,9 @@ more than 1 mV off its line 150 ns after RRST fell. Cc is now 4 pF and Rz was ra
 
 **Sink out of the model's range.** A single sink of W=1200 exceeds the width limit of the
 nfet_01v8 model bins. The sink is now W=960.
+
+**Span bottom at fast_hot.** With VRS at 1.137 V the trimmed ramp reached 0.092 V and bent by
+up to 2 mV. VRS was raised in bias_gen. See ramp_gen-span-bottom.md.
 
 **Loop break by editing the netlist.** The first stability testbench split the inverting gate
 by copying and editing the simulated netlist from inside ngspice, so the cell under test was
