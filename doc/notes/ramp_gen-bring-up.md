@@ -21,7 +21,7 @@ The ports and their levels are listed below.
 | Port   | Function                                      | Level |
 |--------|-----------------------------------------------|-------|
 | IRAMP  | summing node, the trimmed current flows in    | about VRS |
-| VRS    | ramp start reference                          | 1.2 V nominal |
+| VRS    | ramp start reference                          | 1.25 V at tt  |
 | VRS_AZ | reference during auto-zero                    | VRS - 16 mV |
 | RRST   | reset, high shorts C_int                      | logic |
 | RRSTB  | complement of RRST                            | logic |
@@ -50,7 +50,7 @@ benches/ramp_tran.sp runs one row from count 0 with PED, RRST, RRSTB and the tri
 sky130_fd_sc_hd__buf_2 cells and the supply fed through 1 ohm and 1 nH to 1 nF. PED rises at
 count 512 and RRST falls at count 680. The line is fitted over counts 704 to 1727.
 A second run uses the trim code that brings the first run's slope nearest 160 mV/us
-(1.3 % a code), as the trim would at that corner.
+(about 1.3 % a code), as the trim would at that corner.
 
 ## 3. Results
 
