@@ -1,0 +1,180 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst: findings of the design reviews and their covers
+.. ---------------------------------------------------------------------------
+
+=====================
+reaslope design review
+=====================
+
+1. Method
+=========
+
+The plan was read against the specification by reviewers who had no part in it. They worked
+concrete cases through it by hand (headroom, range, stability and start-up at the worst corner,
+the logic's sequences, the budgets) and reported only faults that they could show, each with its
+failing case. A second reading of the plan added two cases (K1, K2), and a review of the first
+landed circuits, with short simulations at one corner at a time, added C1 to C8. The plan was
+fixed after each reading and no limit was eased.
+
+Each finding below names the fix and the test or run that covers it. A cover marked *open* does
+not exist yet, and its item stands in signoff/pending. Figures are from the schematic.
+
+2. Findings on the plan
+=======================
+
+The following table lists the findings on the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - A dark column fired near count 24, so 1.0 V needed count 1024 at nominal gain; at slow_cold
+       untrimmed 1.0 V never fires and the tester's 0.9 V level clips and under-trims.
+     - Serious
+     - The ramp starts 24 counts (LEAD) before code 0, so dark lands at code 4 +-3. The tester
+       converts 0.1 V and 0.7 V and refuses a code of 1023 or an overflow. Untrimmed bench levels
+       stop at 0.8 V.
+     - ``row.dark_code`` (row ``dark_code``, 1 to 7) and ``row.columns_converted`` at every corner;
+       the refusal in tools/trim.py, tested in tests/test_trim.py.
+   * - R2
+     - The first row after power-up reads a photodiode that was never reset, so every column reads
+       1023.
+     - Serious
+     - The bench sensor holds RST on while the supplies ramp and releases it before row 1; a
+       photocurrent sets each level over one row.
+     - ``row.first_row_columns_converted`` (row ``startup``), from 0 V supplies.
+   * - R3
+     - A five-transistor OTA in unity feedback leaves about twice kT/C on X, so the noise total
+       reaches 400-460 uV.
+     - Serious
+     - The noise estimate takes each term from .noise of its own phase, never plain kT/C for the
+       OTA (see C3 for the circuit fix).
+     - ``noise.az_uv`` and the other terms of benches/noise.sp.
+   * - R4
+     - The column's power left out the logic on the same rail; an ungated readout register costs
+       74 uW a column.
+     - Serious
+     - The readout register loads through a clock gate at XFER. power.column_uw adds the logic's
+       share from OpenSTA at the row's own activity.
+     - ``power.logic_share_uw`` inside ``power.column_uw`` (tools/power.py).
+   * - R5
+     - A gain stage whose supply current steps at the flip moves AVSS by 0.38 mV for 64
+       aggressors, 0.15-0.8 LSB at the victim.
+     - Serious
+     - The gain stage keeps its current across the flip (dummy leg). Analog and logic supplies
+       have their own pins. The kickback bench puts the victim and aggressors at the far end of
+       the rails.
+     - ``cmp_tran.cs_current_step_ua`` (about -0.02 uA against 2 uA for a plain stage) and
+       ``kickback.avss_step_mv``.
+   * - R6
+     - 10 uA from a 1 Mohm source into a diode loses 6% with a pin that drifts -1.5 mV/K, which
+       moves the ramp current by up to 0.9% after trim.
+     - Serious
+     - A regulated-cascode input holds the IREF pin within 10 mV over temperature.
+     - ``iref.iref_pin_drift_mv`` (row ``iref_pin_drift``, at most 10 mV); ``trim`` at every
+       corner with the board source.
+   * - R7
+     - At slow_cold, VPIX 2.97 V, COL runs 0.35 to 1.45 V, and a sink needing 0.55 V leaves
+       saturation above 0.87 V of input.
+     - Serious
+     - The sink's compliance is 0.35 V, PRE takes COL below 0.2 V; figures are referred to the
+       measured difference at the pin.
+     - ``sink.sink_ua`` at COL = 0.35 V (row ``sink_current``, at least 13.5 uA) and the row
+       bench at slow_cold with its 0.8 V column.
+   * - M1
+     - The biases are held 7.75 us, not 6.4 us, and VREFH droop reaches the input times 2.15.
+     - Minor
+     - The budget uses both figures.
+     - ``droop.vrefh_droop_mv`` (row ``hold_droop``, at most 0.05 mV).
+   * - M2
+     - With a 4-code pedestal, inputs from about 1.019 V to 1.024 V clip at nominal gain.
+     - Minor
+     - None in the circuit. The datasheet states the window (about -4 mV to 1.019 V).
+     - Datasheet (*open*).
+   * - K1
+     - The lumped aggressor column passes mult=62 to the kit devices' mult only, which scales
+       their mismatch and not their count, so 3 aggressors switch instead of 64 and a true shift
+       of 5 LSB would read about 0.25 LSB.
+     - Serious
+     - Every block passes one count to both mult and m of each kit device, and puts no m= on a
+       subcircuit of the project's own.
+     - ``kickback.lumped_current_ratio`` (row ``kickback_lumped``, 61 to 63).
+   * - K2
+     - The IREF regulated-cascode loop has no stability bench; a hand estimate gives about 34
+       degrees with the board source's 2 pF.
+     - Serious
+     - The loop is compensated and measured with the board source and a stated largest pin
+       capacitance of 5 pF.
+     - ``iref_stb.phase_margin_deg`` (row ``iref_phase_margin``, at least 55 degrees).
+
+3. Findings on the first circuits
+=================================
+
+The following table lists the findings on the first landed circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - C1
+     - An instance written mult={N*mult} m={N*mult} takes N squared units, so every mirror ratio
+       of bias_gen was squared (VBN branch 1.58 uA against 3.75 uA).
+     - Serious
+     - One local parameter per count, used for both mult and m, in every block.
+     - ``bias.max_ratio_error_pct`` (row ``bias_ratio``, at most 5% at tt) prints every branch
+       against its plan current at every corner.
+   * - C2
+     - The column sink carried about 1.1 uA, not 15 uA, and its bench tied VBN to a source and
+       printed nothing.
+     - Serious
+     - The sink is a 4:1 copy of the VBN branch with its cascode scaled alike; its bench is biased
+       from bias_gen.
+     - ``sink.sink_ua`` (row ``sink_current``).
+   * - C3
+     - The auto-zero term alone gave 440-590 uV at the input: about 4.3 kT/C on 0.62 pF, referred
+       by C_X/Cs of 2.4-3.2.
+     - Serious
+     - A smaller input pair brings C_X to 429 fF; 2 pF on the preamplifier output during auto-zero
+       cuts the OTA's share by its bandwidth.
+     - ``cmp_tran.cx_over_cs`` (row ``cx_ratio``, at most 2.25), ``noise.az_uv``,
+       ``cmp_stb.phase_margin_deg`` and ``cmp_tran.cmp_delay_ns`` rerun.
+   * - C4
+     - Inner nodes az, azb, smp and smpb were the ports AZ, AZB, SMP and SMPB, so each local driver
+       latched its own control line.
+     - Serious
+     - Inner nodes renamed apart from the ports; every bench drives its control lines from
+       sky130_fd_sc_hd cells.
+     - ``cmp_tran.lines_latched`` (row ``control_lines``, 0), which read 2 with the old names.
+   * - C5
+     - At slow_cold the PMOS reference diode put pgate at 0.425 V, the copy's cascode in triode and
+       IRAMP 2% off its trim point.
+     - Serious
+     - Low-threshold PMOS units at lower current density.
+     - ``bias.pgate_v`` (row ``pgate_headroom``, at least 0.7 V) and ``bias.master_to_pin`` at
+       every corner.
+   * - C6
+     - The ramp generator existed only in a note.
+     - Serious
+     - ramp_gen lands with ramp_stb and ramp_tran in the configuration.
+     - ``ramp_stb.phase_margin_deg`` (row ``ramp_phase_margin``) and ``ramp_tran`` at trim code 16.
+   * - C7
+     - signoff/pending held one wildcard over every row.
+     - Minor
+     - One pending row per unmet row, with its measured figure.
+     - signoff/pending, printed by CI.
+   * - C8
+     - cmp_tran, the cover of R5, was not in the configuration.
+     - Minor
+     - cmp_tran is a bench of the configuration.
+     - ``cmp_tran`` at every corner.
