@@ -28,9 +28,10 @@
 * Reference input
 * ---------------------------------------------------------------------------
 * Regulated cascode. Min sits at the zero-temperature-coefficient point of
-* its Vgs at 9 uA (W=1.15 L=2), so the pin and the board source's shunt loss
-* stay flat over temperature.
-XMin           in_drain     IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=1.15  L=2     ad=0.33  as=0.33  pd=2.88   ps=2.88   mult={n_unit} m={n_unit}
+* its Vgs at 9 uA (W=11 L=16), so the pin and the board source's shunt loss
+* stay flat over temperature. Its copies have the same size; the gate area
+* keeps their flicker noise, which reaches IRAMP one to one, low.
+XMin           in_drain     IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=11    L=16    ad=3.19  as=3.19  pd=22.58  ps=22.58  mult={n_unit} m={n_unit}
 XMin_cas       IREF         reg_gate     in_drain     VSS          sky130_fd_pr__nfet_01v8_lvt  W=8     L=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  mult={n_unit} m={n_unit}
 
 * Gate lead of the error amplifier: the stability testbench opens it to
@@ -46,20 +47,25 @@ XCcomp         reg_gate     VSS          sky130_fd_pr__cap_mim_m3_1 W=10 L=10 mu
 * which is the case when the loop has not started.
 XMstart        VDD          IREF         reg_gate     VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=1     ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
 
+* Pin clamp. The board source is on before the supply, so it would lift
+* the pin far above VDD; this device holds it within a diode of VDD, and is
+* reverse biased once the supply is up.
+XMclamp        VDD          VDD          IREF         VDD          sky130_fd_pr__pfet_01v8      W=1     L=0.5   ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_unit} m={n_unit}
+
 * ---------------------------------------------------------------------------
 * Copies of the pin current
 * ---------------------------------------------------------------------------
 * DAC mirror. Its unit (W=1 L=8) carries 1/220 of the pin current, 41 nA,
 * and every DAC cell is a whole number of units. Rcas puts 0.2 V across
 * each unit, the same in the reference as in the outputs.
-XMcopy         copy_drain   IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=1.15  L=2     ad=0.33  as=0.33  pd=2.88   ps=2.88   mult={n_unit} m={n_unit}
+XMcopy         copy_drain   IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=11    L=16    ad=3.19  as=3.19  pd=22.58  ps=22.58  mult={n_unit} m={n_unit}
 XMcopy_cas     pcas         reg_gate     copy_drain   VSS          sky130_fd_pr__nfet_01v8_lvt  W=8     L=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  mult={n_unit} m={n_unit}
 XMpref         pref_src     pgate        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=8     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_master} m={n_master}
 XMpref_cas     pgate        pcas         pref_src     VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_master} m={n_master}
 XRcas          pgate        pcas         VSS          sky130_fd_pr__res_high_po_0p35 l=21 mult={n_unit} m={n_unit}
 
 * bias mirror: unit W=1 L=4 at 1/36 of the pin current, 0.25 uA
-XMcopy2        copy2_drain  IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=1.15  L=2     ad=0.33  as=0.33  pd=2.88   ps=2.88   mult={n_unit} m={n_unit}
+XMcopy2        copy2_drain  IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=11    L=16    ad=3.19  as=3.19  pd=22.58  ps=22.58  mult={n_unit} m={n_unit}
 XMcopy2_cas    pbias_cas    reg_gate     copy2_drain  VSS          sky130_fd_pr__nfet_01v8_lvt  W=8     L=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  mult={n_unit} m={n_unit}
 XMpbias        pbias_src    pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_pbias} m={n_pbias}
 XMpbias_cas    pbias        pbias_cas    pbias_src    VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=2     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_pbias} m={n_pbias}
@@ -68,11 +74,26 @@ XRbias_cas     pbias        pbias_cas    VSS          sky130_fd_pr__res_high_po_
 * ---------------------------------------------------------------------------
 * Column sink bias
 * ---------------------------------------------------------------------------
-* VBN: W=2 L=2 at 3.75 uA, its drain held by a quarter of the sink cascode
+* VBN: W=4 L=4 at 3.75 uA, its drain held by a quarter of the sink cascode.
+* The area keeps the diode's flicker noise off the column lines, and the
+* sink gates of the bank (about 90 pF) filter what is left above 80 kHz.
 XMpvbn         vbn_top      pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_vbn} m={n_vbn}
 XMpvbn_cas     VBN          pbias_cas    vbn_top      VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=2     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_vbn} m={n_vbn}
 XMvbn_cas      VBN          VCAS         vbn_drain    VSS          sky130_fd_pr__nfet_g5v0d10v5 W=2     L=0.5   ad=0.58  as=0.58  pd=4.58   ps=4.58   mult={n_unit} m={n_unit}
-XMvbn          vbn_drain    VBN          VSS          VSS          sky130_fd_pr__nfet_01v8      W=2     L=2     ad=0.58  as=0.58  pd=4.58   ps=4.58   mult={n_unit} m={n_unit}
+XMvbn          vbn_drain    VBN          VSS          VSS          sky130_fd_pr__nfet_01v8      W=4     L=4     ad=1.16  as=1.16  pd=8.58   ps=8.58   mult={n_unit} m={n_unit}
+
+* VBN start-up boost. The sink gates would take the 3.75 uA branch about
+* 17 us to charge. While VBN is more than about 30 mV low, the sense device
+* (1/10 of the VBN device) cannot take the 0.25 uA pull-up, and the inverter
+* switches about 40 uA onto VBN; at the level it is off and draws nothing.
+* The switch is a standard-threshold device because an LVT one leaks 50 nA
+* into VBN at fast_hot.
+XMvbn_sense    vbn_sense    VBN          VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.8   L=8     ad=0.23  as=0.23  pd=2.18   ps=2.18   mult={n_unit} m={n_unit}
+XMvbn_pull     vbn_sense    pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_unit} m={n_unit}
+XMvbn_inv_n    vbn_boost_b  vbn_sense    VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMvbn_inv_p    vbn_boost_b  vbn_sense    VDD          VDD          sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMvbn_boost    vbn_boost    pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=20    L=0.5   ad=5.8   as=5.8   pd=41.58  ps=41.58  mult={n_unit} m={n_unit}
+XMvbn_switch   VBN          vbn_boost_b  vbn_boost    VDD          sky130_fd_pr__pfet_01v8      W=4     L=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58   mult={n_unit} m={n_unit}
 
 * VCAS: cascode Vgs over 0.225 V (60 kohm at 3.75 uA)
 XMpvcas        vcas_top     pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_vcas} m={n_vcas}
@@ -96,9 +117,9 @@ XMptail_cas    tail_gate    pbias_cas    tail_top     VDD          sky130_fd_pr_
 XMtail_servo   tail_gate    tail_sense   VSS          VSS          sky130_fd_pr__nfet_01v8      W=4     L=2     ad=1.16  as=1.16  pd=8.58   ps=8.58   mult={n_unit} m={n_unit}
 XRtail_lead    tail_rep     tail_sense   VSS          sky130_fd_pr__res_high_po_0p35 l=4 mult={n_unit} m={n_unit}
 XMtail_rf      VDD          tail_gate    tail_rep     VSS          sky130_fd_pr__nfet_03v3_nvt  W=1     L=0.9   ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_unit} m={n_unit}
-XMtail_rs      tail_rep     IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=16    ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMtail_rs      tail_rep     IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.63  L=16    ad=0.18  as=0.18  pd=1.84   ps=1.84   mult={n_unit} m={n_unit}
 XMtail_fol     VDD          tail_gate    VB_TAIL      VSS          sky130_fd_pr__nfet_03v3_nvt  W=1     L=0.9   ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_line} m={n_line}
-XMtail_ls      VB_TAIL      IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=16    ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_line} m={n_line}
+XMtail_ls      VB_TAIL      IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.63  L=16    ad=0.18  as=0.18  pd=1.84   ps=1.84   mult={n_line} m={n_line}
 XCtail_comp    tail_gate    VSS          sky130_fd_pr__cap_mim_m3_1 W=20 L=20 mult={n_unit} m={n_unit}
 
 * VB_CS: servo W=2 L=2 at 2 uA
@@ -107,9 +128,9 @@ XMpcs_cas      cs_gate      pbias_cas    cs_top       VDD          sky130_fd_pr_
 XMcs_servo     cs_gate      cs_sense     VSS          VSS          sky130_fd_pr__nfet_01v8      W=2     L=2     ad=0.58  as=0.58  pd=4.58   ps=4.58   mult={n_unit} m={n_unit}
 XRcs_lead      cs_rep       cs_sense     VSS          sky130_fd_pr__res_high_po_0p35 l=4 mult={n_unit} m={n_unit}
 XMcs_rf        VDD          cs_gate      cs_rep       VSS          sky130_fd_pr__nfet_03v3_nvt  W=1     L=0.9   ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_unit} m={n_unit}
-XMcs_rs        cs_rep       IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=16    ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMcs_rs        cs_rep       IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.63  L=16    ad=0.18  as=0.18  pd=1.84   ps=1.84   mult={n_unit} m={n_unit}
 XMcs_fol       VDD          cs_gate      VB_CS        VSS          sky130_fd_pr__nfet_03v3_nvt  W=1     L=0.9   ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_line} m={n_line}
-XMcs_ls        VB_CS        IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=16    ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_line} m={n_line}
+XMcs_ls        VB_CS        IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.63  L=16    ad=0.18  as=0.18  pd=1.84   ps=1.84   mult={n_line} m={n_line}
 XCcs_comp      cs_gate      VSS          sky130_fd_pr__cap_mim_m3_1 W=14 L=14 mult={n_unit} m={n_unit}
 
 * VREF: servo W=0.65 L=8.35 at 1 uA sits at 0.9 V, near the density of Mlevel
@@ -118,9 +139,9 @@ XMpvref_cas    vref_gate    pbias_cas    vref_top     VDD          sky130_fd_pr_
 XMvref_servo   vref_gate    vref_sense   VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.65  L=8.35  ad=0.19  as=0.19  pd=1.88   ps=1.88   mult={n_unit} m={n_unit}
 XRvref_lead    vref_rep     vref_sense   VSS          sky130_fd_pr__res_high_po_0p35 l=4 mult={n_unit} m={n_unit}
 XMvref_rf      VDD          vref_gate    vref_rep     VSS          sky130_fd_pr__nfet_03v3_nvt  W=1     L=0.9   ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_unit} m={n_unit}
-XMvref_rs      vref_rep     IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=16    ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMvref_rs      vref_rep     IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.63  L=16    ad=0.18  as=0.18  pd=1.84   ps=1.84   mult={n_unit} m={n_unit}
 XMvref_fol     VDD          vref_gate    VREF         VSS          sky130_fd_pr__nfet_03v3_nvt  W=1     L=0.9   ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_line} m={n_line}
-XMvref_ls      VREF         IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=16    ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_line} m={n_line}
+XMvref_ls      VREF         IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.63  L=16    ad=0.18  as=0.18  pd=1.84   ps=1.84   mult={n_line} m={n_line}
 XCvref_comp    vref_gate    VSS          sky130_fd_pr__cap_mim_m3_1 W=10 L=10 mult={n_unit} m={n_unit}
 XCvref         VREF         VSS          sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult={n_unit} m={n_unit}
 
@@ -137,15 +158,27 @@ XMop           VB_OP        VB_OP        VSS          VSS          sky130_fd_pr_
 * neither the resistor corner nor temperature. It does follow the process,
 * so VRS is set to 1.255 V at tt to stay near 1.2 V at fast_hot, where the
 * ramp's 1.048 V span would otherwise reach the output stage's floor.
-* VRS_AZ is a tap of the same divider.
+* VRS_AZ is a tap of the same divider. Mlevel is large for its flicker
+* noise, and the 10 pF on VRS and VRS_AZ put the pole of the level near
+* 100 kHz, which keeps the noise of the leg off the ramp.
 XMplev         lev_top      pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_level} m={n_level}
 XMplev_cas     VRS          pbias_cas    lev_top      VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=2     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_level} m={n_level}
-XMlevel        VRS          level_gate   VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.65  L=2     ad=0.19  as=0.19  pd=1.88   ps=1.88   mult={n_unit} m={n_unit}
+XMlevel        VRS          level_gate   VSS          VSS          sky130_fd_pr__nfet_01v8      W=6     L=16    ad=1.74  as=1.74  pd=12.58  ps=12.58  mult={n_unit} m={n_unit}
 XRped          VRS          VRS_AZ       VSS          sky130_fd_pr__res_high_po_0p35 l=7.06 mult={n_unit} m={n_unit}
-XRtop          VRS_AZ       level_gate   VSS          sky130_fd_pr__res_high_po_0p35 l=161.93 mult={n_unit} m={n_unit}
-XRbot          level_gate   VSS          VSS          sky130_fd_pr__res_high_po_0p35 l=458.16 mult={n_unit} m={n_unit}
-XCvrs          VRS          VSS          sky130_fd_pr__cap_mim_m3_1 W=20 L=20 mult={n_unit} m={n_unit}
-XCvrs_az       VRS_AZ       VSS          sky130_fd_pr__cap_mim_m3_1 W=20 L=20 mult={n_unit} m={n_unit}
+XRtop          VRS_AZ       level_gate   VSS          sky130_fd_pr__res_high_po_0p35 l=197.9 mult={n_unit} m={n_unit}
+XRbot          level_gate   VSS          VSS          sky130_fd_pr__res_high_po_0p35 l=426.0 mult={n_unit} m={n_unit}
+XCvrs          VRS          VSS          sky130_fd_pr__cap_mim_m3_1 W=70 L=70 mult={n_unit} m={n_unit}
+XCvrs_az       VRS_AZ       VSS          sky130_fd_pr__cap_mim_m3_1 W=70 L=70 mult={n_unit} m={n_unit}
+
+* VRS start-up boost, as for VBN: the sense device has 1/6 of the W/L of
+* Mlevel on the same gate, and the boost gives about 8 uA until the level is
+* near. A larger boost overshoots by the lag of level_gate.
+XMvrs_sense    vrs_sense    level_gate   VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.5   L=8     ad=0.15  as=0.15  pd=1.58   ps=1.58   mult={n_unit} m={n_unit}
+XMvrs_pull     vrs_sense    pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_unit} m={n_unit}
+XMvrs_inv_n    vrs_boost_b  vrs_sense    VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMvrs_inv_p    vrs_boost_b  vrs_sense    VDD          VDD          sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
+XMvrs_boost    vrs_boost    pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=4     L=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58   mult={n_unit} m={n_unit}
+XMvrs_switch   VRS          vrs_boost_b  vrs_boost    VDD          sky130_fd_pr__pfet_01v8      W=4     L=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58   mult={n_unit} m={n_unit}
 
 * ---------------------------------------------------------------------------
 * Ramp current trim DAC

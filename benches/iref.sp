@@ -65,7 +65,7 @@ Cvrsa_su vrs_az_su 0 0.5p
 .control
 set num_threads=1
 save v(iref) v(vref) v(vrs) v(vrs_az) v(vb_tail) v(vb_cs) v(vbn) v(vdd_board) i(vdd) i(vramp)
-+ i(vramp_su) v(vrefh) v(vbth) v(vbch) v(vbn_far)
++ i(vramp_su) v(vrefh) v(vbth) v(vbch) v(vbn_far) v(vrs_su)
 
 * ---------------------------------------------------------------------------
 * Levels and supply at the corner
@@ -83,33 +83,44 @@ let vcorner = v(vdd_board)
 * ---------------------------------------------------------------------------
 * Start-up
 * ---------------------------------------------------------------------------
-* Time from the start of the supply ramp until each output last rises
-* through 99 % of its settled level, seen at the columns' hold capacitors.
-let target = 0.99*i(vramp)
-set iramp_target = "$&target"
-let target = 0.99*v(vref)
-set vref_target = "$&target"
-let target = 0.99*v(vb_tail)
-set tail_target = "$&target"
-let target = 0.99*v(vb_cs)
-set cs_target = "$&target"
-let target = 0.99*v(vbn)
-set vbn_target = "$&target"
+* Time from the start of the supply ramp until each output stays within 1 %
+* of its settled level, seen at the columns' hold capacitors, so that an
+* overshoot counts until it has decayed.
+let level = i(vramp)
+set iramp_level = "$&level"
+let level = v(vref)
+set vref_level = "$&level"
+let level = v(vb_tail)
+set tail_level = "$&level"
+let level = v(vb_cs)
+set cs_level = "$&level"
+let level = v(vbn)
+set vbn_level = "$&level"
+let level = v(vrs)
+set vrs_level = "$&level"
 tran 10n 20u
-meas tran startup_iramp_s when i(vramp_su)=$iramp_target rise=last
-meas tran startup_vref_s when v(vrefh)=$vref_target rise=last
-meas tran startup_tail_s when v(vbth)=$tail_target rise=last
-meas tran startup_cs_s when v(vbch)=$cs_target rise=last
-meas tran startup_vbn_s when v(vbn_far)=$vbn_target rise=last
+let iramp_err = abs(i(vramp_su)/$iramp_level - 1)
+let vref_err  = abs(v(vrefh)/$vref_level - 1)
+let tail_err  = abs(v(vbth)/$tail_level - 1)
+let cs_err    = abs(v(vbch)/$cs_level - 1)
+let vbn_err   = abs(v(vbn_far)/$vbn_level - 1)
+let vrs_err   = abs(v(vrs_su)/$vrs_level - 1)
+meas tran startup_iramp_s when iramp_err=0.01 fall=last
+meas tran startup_vref_s  when vref_err=0.01 fall=last
+meas tran startup_tail_s  when tail_err=0.01 fall=last
+meas tran startup_cs_s    when cs_err=0.01 fall=last
+meas tran startup_vbn_s   when vbn_err=0.01 fall=last
+meas tran startup_vrs_s   when vrs_err=0.01 fall=last
 set point = $curplot
 setplot $base
 let startup_iramp_us = {$point}.startup_iramp_s*1e6
-let startup_vref_us = {$point}.startup_vref_s*1e6
-let startup_tail_us = {$point}.startup_tail_s*1e6
-let startup_cs_us = {$point}.startup_cs_s*1e6
-let startup_vbn_us = {$point}.startup_vbn_s*1e6
-let startup_us = max(max(startup_iramp_us, startup_vref_us), max(max(startup_tail_us, startup_cs_us), startup_vbn_us))
-print startup_iramp_us startup_vref_us startup_tail_us startup_cs_us startup_vbn_us startup_us
+let startup_vref_us  = {$point}.startup_vref_s*1e6
+let startup_tail_us  = {$point}.startup_tail_s*1e6
+let startup_cs_us    = {$point}.startup_cs_s*1e6
+let startup_vbn_us   = {$point}.startup_vbn_s*1e6
+let startup_vrs_us   = {$point}.startup_vrs_s*1e6
+let startup_us = max(max(max(startup_iramp_us, startup_vref_us), max(startup_tail_us, startup_cs_us)), max(startup_vbn_us, startup_vrs_us))
+print startup_iramp_us startup_vref_us startup_tail_us startup_cs_us startup_vbn_us startup_vrs_us startup_us
 
 * ---------------------------------------------------------------------------
 * Ramp current against the trim point (27 C, 1.8 V) at this process

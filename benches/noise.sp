@@ -15,8 +15,8 @@ noise: input-referred column noise, an ESTIMATE from .noise plus computed kT/C
 * The res_high_po resistors of ramp_gen and bias_gen were checked to make
 * noise here (ramp_gen's Rz gives 28 uV at RAMP while ramping, tt), and no
 * res_xhigh_po lies in these paths. The only g5v0d10v5 devices in them are
-* the sink's cascode and the bench cascode, both saturated, and the sink's
-* PRE device, which is off.
+* the cascodes of the sink and of bias_gen's VBN and VCAS branches, all
+* saturated, and the sink's PRE device, which is off.
 .include ../analog/col_cds.spice
 .include ../analog/col_cmp.spice
 .include ../analog/col_sink.spice
