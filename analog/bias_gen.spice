@@ -98,7 +98,7 @@ XMvbn_switch   VBN          vbn_boost_b  vbn_boost    VDD          sky130_fd_pr_
 * VCAS: cascode Vgs over 0.225 V (60 kohm at 3.75 uA)
 XMpvcas        vcas_top     pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_vcas} m={n_vcas}
 XMpvcas_cas    VCAS         pbias_cas    vcas_top     VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=2     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_vcas} m={n_vcas}
-XMvcas         VCAS         VCAS         vcas_src     VSS          sky130_fd_pr__nfet_g5v0d10v5 W=2     L=0.5   ad=0.58  as=0.58  pd=4.58   ps=4.58   mult={n_unit} m={n_unit}
+XMvcas         VCAS         VCAS         vcas_src     VSS          sky130_fd_pr__nfet_g5v0d10v5 W=4     L=1     ad=1.16  as=1.16  pd=8.58   ps=8.58   mult={n_unit} m={n_unit}
 XRvcas         vcas_src     VSS          VSS          sky130_fd_pr__res_high_po_0p35 l=59.2 mult={n_unit} m={n_unit}
 
 * ---------------------------------------------------------------------------
@@ -159,25 +159,25 @@ XMop           VB_OP        VB_OP        VSS          VSS          sky130_fd_pr_
 * so VRS is set to 1.255 V at tt to stay near 1.2 V at fast_hot, where the
 * ramp's 1.048 V span would otherwise reach the output stage's floor.
 * VRS_AZ is a tap of the same divider. Mlevel is large for its flicker
-* noise, and the 10 pF on VRS and VRS_AZ put the pole of the level near
-* 100 kHz, which keeps the noise of the leg off the ramp.
+* noise, and the 20 pF on VRS and VRS_AZ put the pole of the level near
+* 50 kHz, which keeps the noise of the leg off the ramp.
 XMplev         lev_top      pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_level} m={n_level}
 XMplev_cas     VRS          pbias_cas    lev_top      VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=2     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_level} m={n_level}
 XMlevel        VRS          level_gate   VSS          VSS          sky130_fd_pr__nfet_01v8      W=6     L=16    ad=1.74  as=1.74  pd=12.58  ps=12.58  mult={n_unit} m={n_unit}
 XRped          VRS          VRS_AZ       VSS          sky130_fd_pr__res_high_po_0p35 l=7.06 mult={n_unit} m={n_unit}
 XRtop          VRS_AZ       level_gate   VSS          sky130_fd_pr__res_high_po_0p35 l=197.9 mult={n_unit} m={n_unit}
 XRbot          level_gate   VSS          VSS          sky130_fd_pr__res_high_po_0p35 l=426.0 mult={n_unit} m={n_unit}
-XCvrs          VRS          VSS          sky130_fd_pr__cap_mim_m3_1 W=70 L=70 mult={n_unit} m={n_unit}
-XCvrs_az       VRS_AZ       VSS          sky130_fd_pr__cap_mim_m3_1 W=70 L=70 mult={n_unit} m={n_unit}
+XCvrs          VRS          VSS          sky130_fd_pr__cap_mim_m3_1 W=100 L=100 mult={n_unit} m={n_unit}
+XCvrs_az       VRS_AZ       VSS          sky130_fd_pr__cap_mim_m3_1 W=100 L=100 mult={n_unit} m={n_unit}
 
 * VRS start-up boost, as for VBN: the sense device has 1/6 of the W/L of
-* Mlevel on the same gate, and the boost gives about 8 uA until the level is
+* Mlevel on the same gate, and the boost gives about 16 uA until the level is
 * near. A larger boost overshoots by the lag of level_gate.
 XMvrs_sense    vrs_sense    level_gate   VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.5   L=8     ad=0.15  as=0.15  pd=1.58   ps=1.58   mult={n_unit} m={n_unit}
 XMvrs_pull     vrs_sense    pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_unit} m={n_unit}
 XMvrs_inv_n    vrs_boost_b  vrs_sense    VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
 XMvrs_inv_p    vrs_boost_b  vrs_sense    VDD          VDD          sky130_fd_pr__pfet_01v8      W=0.42  L=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
-XMvrs_boost    vrs_boost    pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=4     L=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58   mult={n_unit} m={n_unit}
+XMvrs_boost    vrs_boost    pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=8     L=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  mult={n_unit} m={n_unit}
 XMvrs_switch   VRS          vrs_boost_b  vrs_boost    VDD          sky130_fd_pr__pfet_01v8      W=4     L=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58   mult={n_unit} m={n_unit}
 
 * ---------------------------------------------------------------------------
