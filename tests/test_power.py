@@ -25,12 +25,14 @@ crossing_count = 5.1620000000e+02
 REPORT = """\
 gray_latch_pins 2560
 gray_bits 10
+gray_drivers 40
 """ + "".join(f"gray_bus {bit} loads 256\n" for bit in range(10)) + """\
-Annotated 41491 pin activities.
-vcd         41491
-unannotated    20
+Annotated 41693 pin activities.
+vcd         41693
+unannotated    80
 Unannotated pins:
-""" + "".join(f" gray_driver_{bit}/{pin}\n" for bit in range(10) for pin in "AX") + """\
+""" + "".join(f" gray_driver_{bit}_{segment}/{pin}\n" for bit in range(10)
+              for segment in range(4) for pin in "AX") + """\
 Group                    Internal    Switching      Leakage        Total
                             Power        Power        Power        Power (Watts)
 ------------------------------------------------------------------------
@@ -178,9 +180,11 @@ class PowerReportTest(unittest.TestCase):
         cases = (REPORT.replace("gray_bits 10", "gray_bits 9"),
                  REPORT.replace("gray_latch_pins 2560", "gray_latch_pins 80"),
                  REPORT.replace("gray_bus 3 loads 256", "gray_bus 3 loads 259"),
-                 REPORT.replace("unannotated    20", "unannotated    21")
-                 .replace(" gray_driver_9/X\n", " gray_driver_9/X\n u_cell_3/Q\n"),
-                 REPORT.replace("vcd         41491", "vcd         0"),
+                 REPORT.replace("gray_drivers 40", "gray_drivers 10"),
+                 REPORT.replace("unannotated    80", "unannotated    81")
+                 .replace(" gray_driver_9_3/X\n", " gray_driver_9_3/X\n u_cell_3/Q\n"),
+                 REPORT.replace(" gray_driver_9_3/X\n", " u_cell_3/Q\n"),
+                 REPORT.replace("vcd         41693", "vcd         0"),
                  REPORT + "Warning 1452: clock clk vcd period 12.5 differs\n",
                  REPORT.replace("gray_bits 10\n", ""))
         for text in cases:

@@ -23,6 +23,7 @@ import trim  # noqa: E402
 N_COLS = 256
 TRIM_CODE = 16
 GRAY_LOAD_PF = 3.3
+GRAY_SEGMENTS = 4
 ROW_NS = 1728 * 6.25
 SUPPLY_TOLERANCE_V = 1e-3
 CROSSING_WINDOW = (400, 640)   # 512 mV input, code 516 within the +-20 % trim range
@@ -136,8 +137,8 @@ def parse_power_report(text):
     return total
 
 
-def check_annotation(text, gray_bits=10, cols=N_COLS):
-    """The Gray bus found and buffered, and every other pin annotated."""
+def check_annotation(text, gray_bits=10, cols=N_COLS, segments=GRAY_SEGMENTS):
+    """The Gray bus found and driven, and every other pin annotated."""
     def single(pattern, what):
         values = re.findall(pattern, text, re.MULTILINE)
         if len(values) != 1:
@@ -148,18 +149,22 @@ def check_annotation(text, gray_bits=10, cols=N_COLS):
         raise PowerError("Gray bus of the wrong width")
     if single(r"^gray_latch_pins (\d+)\s*$", "latch pin count") != gray_bits * cols:
         raise PowerError("latch count is not that of the bank")
+    drivers = single(r"^gray_drivers (\d+)\s*$", "Gray driver count")
+    if drivers != gray_bits * segments:
+        raise PowerError(f"{drivers} Gray bus drivers, expected {gray_bits * segments}")
     loads = re.findall(r"^gray_bus \d+ loads (\d+)\s*$", text, re.MULTILINE)
     if len(loads) != gray_bits or any(int(count) != cols for count in loads):
         raise PowerError("a Gray bit does not reach every column")
     if single(r"^vcd\s+(\d+)\s*$", "annotated pin count") == 0:
         raise PowerError("no pin annotated from the activity dump")
 
+    # only the added drivers' pins may lack activity
     unannotated = single(r"^unannotated\s+(\d+)\s*$", "unannotated pin count")
     listed = re.findall(r"^ (\S+)\s*$", text.split("Unannotated pins:", 1)[-1], re.MULTILINE)
-    drivers = [pin for pin in listed if re.fullmatch(r"gray_driver_\d+/[AX]", pin)]
-    if unannotated != 2 * gray_bits or len(drivers) != 2 * gray_bits:
+    driver_pins = [pin for pin in listed if re.fullmatch(r"gray_driver_\d+_\d+/[AX]", pin)]
+    if unannotated != 2 * drivers or len(driver_pins) != 2 * drivers:
         raise PowerError(f"{unannotated} pins without activity, expected only the "
-                         f"{2 * gray_bits} bus driver pins")
+                         f"{2 * drivers} bus driver pins")
     if re.search(r"^(Warning|Error)", text, re.MULTILINE):
         raise PowerError("OpenSTA reported a warning or an error")
 
@@ -289,15 +294,20 @@ def logic_part(root, work, corner):
         raise PowerError("no RTL under rtl/")
     env = dict(os.environ, TMPDIR="/tmp",
                POWER_RTL=" ".join(sources),
-               POWER_NETLIST=os.path.join(folder, "logic.v"),
+               POWER_NETLIST=os.path.join(folder, "synth.v"),
                POWER_VCD=os.path.join(folder, "power.vcd"),
                POWER_GRAY_LOAD_PF=str(GRAY_LOAD_PF))
 
-    # synthesis
+    # synthesis and fanout repair at the typical Liberty
     env["POWER_LIBERTY"] = os.path.join(
         library, "lib", f"sky130_fd_sc_hd__{LIBERTY[SYNTH_LIBERTY]}.lib")
     run(["yosys", "-q", "-l", "synth.log", "-c",
          os.path.join(root, "benches", "logic", "power_synth.tcl")], folder, "synth.out", env)
+    env.update(POWER_REPAIRED=os.path.join(folder, "logic.v"),
+               POWER_TECH_LEF=os.path.join(library, "techlef", "sky130_fd_sc_hd__nom.tlef"),
+               POWER_CELL_LEF=os.path.join(library, "lef", "sky130_fd_sc_hd.lef"))
+    run(["openroad", "-no_init", "-no_splash", "-exit",
+         os.path.join(root, "benches", "logic", "power_repair.tcl")], folder, "repair.log", env)
 
     # one row of activity
     models = os.path.join(library, "verilog")
@@ -312,6 +322,7 @@ def logic_part(root, work, corner):
         raise PowerError(f"activity dump spans {window} ns, not one row")
 
     # power at the corner's Liberty
+    env["POWER_NETLIST"] = os.path.join(folder, "logic.v")
     env["POWER_LIBERTY"] = os.path.join(
         library, "lib", f"sky130_fd_sc_hd__{LIBERTY[corner]}.lib")
     report = run(["sta", "-no_init", "-no_splash", "-exit",
