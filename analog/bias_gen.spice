@@ -76,7 +76,7 @@ XRbias_cas     pbias        pbias_cas    VSS          sky130_fd_pr__res_high_po_
 * ---------------------------------------------------------------------------
 * VBN: W=4 L=4 at 3.75 uA, its drain held by a quarter of the sink cascode.
 * The area keeps the diode's flicker noise off the column lines, and the
-* sink gates of the bank (about 90 pF) filter what is left above 80 kHz.
+* sink gates of the bank (about 100 pF) filter what is left above 65 kHz.
 XMpvbn         vbn_top      pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_vbn} m={n_vbn}
 XMpvbn_cas     VBN          pbias_cas    vbn_top      VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=2     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_vbn} m={n_vbn}
 XMvbn_cas      VBN          VCAS         vbn_drain    VSS          sky130_fd_pr__nfet_g5v0d10v5 W=2     L=0.5   ad=0.58  as=0.58  pd=4.58   ps=4.58   mult={n_unit} m={n_unit}
@@ -159,8 +159,8 @@ XMop           VB_OP        VB_OP        VSS          VSS          sky130_fd_pr_
 * so VRS is set to 1.255 V at tt to stay near 1.2 V at fast_hot, where the
 * ramp's 1.048 V span would otherwise reach the output stage's floor.
 * VRS_AZ is a tap of the same divider. Mlevel is large for its flicker
-* noise, and the 20 pF on VRS and VRS_AZ put the pole of the level near
-* 50 kHz, which keeps the noise of the leg off the ramp.
+* noise, and the 20 pF on VRS and on VRS_AZ put the pole of the level near
+* 90 kHz, which keeps the noise of the leg off the ramp.
 XMplev         lev_top      pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_level} m={n_level}
 XMplev_cas     VRS          pbias_cas    lev_top      VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=2     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_level} m={n_level}
 XMlevel        VRS          level_gate   VSS          VSS          sky130_fd_pr__nfet_01v8      W=6     L=16    ad=1.74  as=1.74  pd=12.58  ps=12.58  mult={n_unit} m={n_unit}

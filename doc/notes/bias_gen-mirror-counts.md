@@ -19,21 +19,22 @@ devices included (`n_unit`). No expression on an instance line refers to `mult`.
 benches/bias.sp drives bias_gen from the board source (10 uA, 1 Mohm, 2 pF) with 5 pF on the
 pin, loads every line as the 256-column bank does, and reads each branch current from the
 device that carries it. The plan values assume 9 uA in the pin, so one PMOS unit carries
-0.25 uA. The following table gives the schematic figures.
+0.25 uA. The following table gives the schematic figures at commit 3faa0cd.
 
 | Branch (plan)        | tt    | slow_cold | fast_hot |
 |----------------------|-------|-----------|----------|
-| VBN (3.75 uA)        | 3.782 | 3.750     | 3.819    |
-| VCAS (3.75 uA)       | 3.773 | 3.721     | 3.811    |
-| VB_TAIL (5 uA)       | 5.042 | 4.997     | 5.094    |
-| VB_CS (2 uA)         | 2.017 | 1.999     | 2.038    |
-| VB_OP (10 uA)        | 10.09 | 10.00     | 10.19    |
-| VRS leg (6.5 uA)     | 6.534 | 6.426     | 6.596    |
-| VREF servo (1 uA)    | 1.007 | 0.998     | 1.017    |
-| IRAMP, code 16 (3.2 uA) | 3.211 | 3.195  | 3.230    |
-| max_ratio_error_pct  | 0.87  | 1.14      | 1.89     |
-| supply_ua            | 68.0  | 66.8      | 69.2     |
+| VBN (3.75 uA)        | 3.819 | 3.799     | 3.848    |
+| VCAS (3.75 uA)       | 3.807 | 3.744     | 3.837    |
+| VB_TAIL (5 uA)       | 5.090 | 5.062     | 5.132    |
+| VB_CS (2 uA)         | 2.036 | 2.025     | 2.053    |
+| VB_OP (10 uA)        | 10.18 | 10.13     | 10.26    |
+| VRS leg (6.5 uA)     | 6.597 | 6.530     | 6.645    |
+| VREF servo (1 uA)    | 1.017 | 1.011     | 1.025    |
+| IRAMP, code 16 (3.2 uA) | 3.241 | 3.232  | 3.254    |
+| max_ratio_error_pct  | 1.83  | 1.31      | 2.65     |
+| supply_ua            | 68.3  | 66.4      | 70.4     |
 
-Every branch is within 2% of plan at every corner, against the 5% row at tt. The error at
-fast_hot is mostly the pin current itself (9.085 uA). The block draws 68 uA at tt, inside the
-80 uA budget.
+Every branch is within 2.7% of plan at every corner, against the 5% row at tt. The error is
+mostly the pin current itself (9.14 uA at tt, 9.16 uA at fast_hot), which is above the plan's
+9 uA because the pin now sits at 0.86 V and loses less to the board source's 1 Mohm. The block
+draws 68.3 uA at tt, inside the 80 uA budget.

@@ -2,15 +2,16 @@
 
 ## 1. Design
 
-The IREF pin is the gate of Min (nfet_01v8 W=1.15 L=2), which takes 9 uA near the
+The IREF pin is the gate of Min (nfet_01v8 W=11 L=16), which takes 9 uA near the
 zero-temperature-coefficient point of its Vgs, so the pin and the board source's shunt loss stay
-flat over temperature. An LVT cascode on Min's drain is driven by a one-transistor error
+flat over temperature. Its size is set by flicker noise (bias_gen-noise.md). An LVT cascode on Min's drain is driven by a one-transistor error
 amplifier (Mamp) that holds the drain at Mamp's Vgs, and two copies of Min under the same
 cascode gate feed the PMOS masters: 36 units for the bias mirrors (pbias) and 220 units for the
 trim DAC (pgate). All PMOS mirrors are pfet_01v8_lvt at low current density (W=1 L=4 at
 0.25 uA, W=1 L=8 at 41 nA), which keeps their gates high at slow_cold. XMstart pulls the
 regulator gate up from the pin while the loop is off, and stops conducting once the gate stands
-above the pin.
+above the pin. XMclamp holds the pin within a diode of VDD while the supply is still low and
+the board source is already on.
 
 ## 2. PMOS headroom at slow_cold
 
@@ -18,15 +19,15 @@ The design review of the first landed circuits (finding C5) found a 36-unit PMOS
 gate at 0.425 V at slow_cold, so the copy's cascode ran at 9 mV of Vds and the DAC master
 carried 2.5% less than the pin. benches/bias.sp prints the lower of the two PMOS gate levels
 (pgate_v) and the DAC master current over the pin current (master_to_pin). The following table
-gives the schematic figures.
+gives the schematic figures at commit 3faa0cd.
 
 | Figure        | tt     | slow_cold | fast_hot |
 |---------------|--------|-----------|----------|
-| pgate_dac_v   | 1.257  | 0.909     | 1.622    |
-| pgate_bias_v  | 1.154  | 0.825     | 1.498    |
-| pgate_v       | 1.154  | 0.825     | 1.498    |
-| pin_ua        | 9.056  | 9.030     | 9.085    |
-| master_to_pin | 1.0001 | 0.9993    | 1.0007   |
+| pgate_dac_v   | 1.256  | 0.908     | 1.621    |
+| pgate_bias_v  | 1.153  | 0.823     | 1.497    |
+| pgate_v       | 1.153  | 0.823     | 1.497    |
+| pin_ua        | 9.142  | 9.127     | 9.157    |
+| master_to_pin | 1.0001 | 0.9998    | 1.0002   |
 
 ## 3. Regulation loop
 
@@ -37,29 +38,30 @@ source's 2 pF and its own capacitance. The pin's largest capacitance is taken as
 and bond wire), and the loop is also run with 1 fF, the worse margin being kept. A two-pole loop
 of known margin (A0 = 100, poles at 100 kHz and 20 MHz, 66.16 deg) is measured with the same
 probe. It reads within 0.004 deg, and an error above 0.5 deg sets the margins to 0. The
-following table gives the schematic figures.
+following table gives the schematic figures at commit 3faa0cd.
 
 | Figure             | tt    | slow_cold | fast_hot |
 |--------------------|-------|-----------|----------|
-| phase_margin_deg   | 84.5  | 86.2      | 83.9     |
-| unity_gain_mhz     | 24.9  | 21.9      | 25.3     |
-| dc_gain_db         | 41.5  | 34.1      | 42.1     |
+| phase_margin_deg   | 83.8  | 85.8      | 82.7     |
+| unity_gain_mhz     | 25.0  | 21.9      | 25.5     |
+| dc_gain_db         | 41.4  | 34.3      | 42.0     |
 | probe_error_deg    | -0.004 | -0.004   | -0.004   |
 
 ## 4. Pin over temperature and start-up
 
 benches/iref.sp sweeps the temperature from -20 C to 85 C at each corner's process and supply,
-and ramps a second copy's supply from 0 V in 2 us with the bank's loads. The following table
-gives the schematic figures.
+and ramps a second copy's supply from 0 V in 2 us with the bank's loads. Each start-up time is
+the moment after which the output stays within 1% of its settled level. The following table
+gives the schematic figures at commit 3faa0cd.
 
 | Figure             | tt    | slow_cold | fast_hot |
 |--------------------|-------|-----------|----------|
-| iref_pin_mv_cold   | 943.1 | 969.9     | 916.8    |
-| iref_pin_mv_hot    | 944.4 | 974.3     | 915.3    |
-| iref_pin_drift_mv  | 1.31  | 4.40      | 1.52     |
-| startup_iramp_us   | 1.34  | 1.50      | 1.22     |
-| startup_us         | 5.26  | 5.72      | 5.14     |
-| iramp_drift_pct    | 0     | -0.07     | 0.24     |
+| iref_pin_mv_cold   | 857.8 | 873.4     | 842.2    |
+| iref_pin_mv_hot    | 859.2 | 874.9     | 843.5    |
+| iref_pin_drift_mv  | 1.40  | 1.49      | 1.31     |
+| startup_iramp_us   | 2.35  | 2.44      | 2.31     |
+| startup_us         | 5.43  | 6.28      | 4.71     |
+| iramp_drift_pct    | 0     | -0.05     | 0.19     |
 
 iramp_drift_pct is IRAMP at the corner against IRAMP at 27 C and 1.8 V with the same process.
-startup_us is the slowest output, VBN or a sampled line (see bias_gen-sampled-lines.md).
+startup_us is the slowest output, VBN, VRS or a sampled line (see bias_gen-sampled-lines.md).

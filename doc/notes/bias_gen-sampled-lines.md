@@ -5,7 +5,7 @@
 VB_TAIL, VB_CS and VREF feed the sample switches and 0.5 pF hold capacitors of all 256 columns,
 so each line sees 128 pF while SMP is high and about 2 pF of wire while it is low. Each line is
 driven by a native follower (nfet_03v3_nvt, eight units of W=1 L=0.9) with a sink of eight
-units (W=0.42 L=16) gated by the IREF pin. A servo device of the column's geometry takes the
+units (W=0.63 L=16) gated by the IREF pin. A servo device of the column's geometry takes the
 mirror current with its gate on the source of a one-unit replica follower, and its drain sets
 the gate of both followers. The line then sits at the servo's Vgs at the plan current, and the
 output follower can source far more than its bias when the line is pulled down. The servo
@@ -42,26 +42,29 @@ the current from the servo itself, which is why the branch currents now match th
 
 With sinks of W=0.42 L=20 the recovery transient in benches/bias.sp stopped at slow_cold with
 "timestep too small" when SMP closed onto empty hold capacitors and pulled the lines near 0 V.
-Sinks of L=8, 10, 12 and 16 all ran; L=16 is used.
+Sinks of L=8, 10, 12 and 16 all ran; L=16 is used. Their width went from 0.42 to 0.63 when
+the pin fell from 0.94 to 0.86 V with the larger IREF input device (bias_gen-noise.md).
 
 ## 4. Results
 
 benches/iref.sp ramps the supplies from 0 V in 2 us with the bank's loads and SMP held high,
-and gives the time until each line, seen on the hold capacitors, last rises through 99% of its
+and gives the time after which each line, seen on the hold capacitors, stays within 1% of its
 level. benches/bias.sp starts three rows with empty hold capacitors and gives the worst line
 error at the first SMP fall (line_row1_mv) and the worst held error at the third
 (held_row3_mv). benches/iref_stb.sp gives the worst servo phase margin with the lines at 130 pF
-and at 2 pF. The following table gives the schematic figures.
+and at 2 pF. The following table gives the schematic figures at commit 3faa0cd.
 
 | Figure             | tt    | slow_cold | fast_hot |
 |--------------------|-------|-----------|----------|
-| startup_tail_us    | 4.73  | 5.67      | 2.33     |
-| startup_cs_us      | 4.78  | 5.72      | 2.47     |
-| startup_vref_us    | 4.69  | 5.67      | 1.87     |
-| startup_vbn_us     | 5.26  | 5.56      | 5.14     |
-| line_row1_mv       | 22.5  | 25.4      | 20.1     |
-| held_row3_mv       | 0.74  | 1.17      | 0.51     |
-| servo_margin_deg   | 82.8  | 87.8      | 81.2     |
+| startup_tail_us    | 5.39  | 6.24      | 4.67     |
+| startup_cs_us      | 5.43  | 6.28      | 4.71     |
+| startup_vref_us    | 5.25  | 6.16      | 4.49     |
+| startup_vbn_us     | 2.78  | 2.78      | 4.11     |
+| startup_vrs_us     | 3.05  | 3.99      | 4.12     |
+| line_row1_mv       | 24.0  | 28.9      | 19.7     |
+| held_row3_mv       | 0.92  | 1.78      | 0.49     |
+| servo_margin_deg   | 83.8  | 88.4      | 82.2     |
 
-VBN, fed from its 3.75 uA diode into the gates of 256 sinks, is now the slowest output. No row
-of the specification names these figures.
+The sampled lines are now the slowest outputs. Before the IREF input device grew and the pin
+clamp was added, the pin rose far above VDD during the supply ramp and VB_TAIL settled in
+4.73 us at tt (bias_gen-noise.md). No row of the specification names these figures.

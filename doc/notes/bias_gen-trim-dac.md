@@ -16,7 +16,7 @@ and 1.2988 at fast_hot (schematic), 0.001 below the 1.3% limit.
 ## 3. Fix
 
 62 fixed units and 220 in the master. The step is 1/78 = 1.282%, the range is 0.795 to 1.192
-of the code-16 current, and the code-16 current stays within 0.4% of 3.2 uA at tt. The trim
+of the code-16 current, and the code-16 current stays within 1.3% of 3.2 uA at tt. The trim
 procedure converges by conversion at the picked code and its neighbour, so the step need not
 be exactly 1.3%.
 
@@ -24,16 +24,16 @@ be exactly 1.3%.
 
 benches/trim_dac.sp drives the TRIM pins from sky130_fd_sc_hd__buf_2 cells and holds IRAMP at the
 ramp amplifier's virtual ground, 11 mV above the block's own VRS. The following table gives the
-schematic figures.
+schematic figures at commit 3faa0cd.
 
 | Figure             | tt     | slow_cold | fast_hot |
 |--------------------|--------|-----------|----------|
-| iramp_code16_ua    | 3.211  | 3.195     | 3.230    |
-| step_min_pct       | 1.2817 | 1.2774    | 1.2817   |
+| iramp_code16_ua    | 3.241  | 3.232     | 3.254    |
+| step_min_pct       | 1.2817 | 1.2791    | 1.2817   |
 | step_max_pct       | 1.2821 | 1.2821    | 1.2821   |
 | range_low_pct      | -20.51 | -20.51    | -20.51   |
 | range_high_pct     | 19.23  | 19.23     | 19.23    |
 | monotonic          | 1      | 1         | 1        |
-| supply_change_ua   | 0.0009 | 0.0019    | 0.0018   |
+| supply_change_ua   | 0.0009 | 0.0014    | 0.0018   |
 
 supply_change_ua is the spread of the block's supply current over the 32 codes.
