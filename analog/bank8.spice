@@ -38,7 +38,7 @@ Cbias_cs     VB_CS_FAR   AVSS 2p
 Cbias_vref   VREF_FAR    AVSS 2p
 
 * sink gates of the 248 columns not simulated
-Cgate_vbn    VBN_FAR     AVSS 34p
+Cgate_vbn    VBN_FAR     AVSS 95p
 Cgate_vcas   VCAS_FAR    AVSS 4.5p
 
 * Ramp load of the 248 columns not simulated: Cr in series with the rest

@@ -74,7 +74,7 @@ Cvbch_idle  vbch_idle  AVSS {idle*23f}
 Cvrefh_idle vrefh_idle AVSS {idle*22f}
 
 * sink gates: four W=2 L=2 on VBN, the W=8 L=0.5 cascode on VCAS
-Cvbn_idle  vbn_mid  AVSS {idle*94f}
+Cvbn_idle  vbn_mid  AVSS {idle*385f}
 Cvcas_idle vcas_mid AVSS {idle*12f}
 .ends kickback_bank
 
