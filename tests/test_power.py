@@ -142,6 +142,11 @@ class DeckLogTest(unittest.TestCase):
             with self.assertRaises(power.PowerError):
                 power.parse_deck_log(DECK_LOG.replace("7.5000000000e+00", bad))
 
+    def test_unparsed_figure_line_fails(self):
+        for bad in ("column_ua = 7.5 uA", "column_ua 7.5", "column_ua = 7.5 from= 3e-06"):
+            with self.assertRaises(power.PowerError):
+                power.parse_deck_log(DECK_LOG.replace("column_ua = 7.5000000000e+00", bad))
+
     def test_figure_printed_twice_fails(self):
         with self.assertRaises(power.PowerError):
             power.parse_deck_log(DECK_LOG + "ramp_ua = 1.0e+02\n")

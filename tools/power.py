@@ -6,9 +6,9 @@
 
 The transistor part is one ngspice deck from power-up, measured over its
 third row: bias_gen, ramp_gen and one column, each on its own supply
-source, with the other 255 columns as loads.  The logic part is the synthesised conversion
-logic, simulated for one row in Icarus and reported by OpenSTA at that
-activity; its share is the total over the 256 columns.
+source, with the other 255 columns as loads.  The logic part is the
+synthesised conversion logic, simulated for one row in Icarus and reported
+by OpenSTA at that activity; its share is the total over the 256 columns.
 """
 import glob
 import os
@@ -90,14 +90,15 @@ def parse_deck_log(text):
     """The deck's printed figures, each exactly once and numeric."""
     found = {}
     for line in text.splitlines():
-        match = re.match(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$", line)
-        if not match or match.group(1) not in DECK_FIGURES:
+        words = line.split()
+        if not words or words[0] not in DECK_FIGURES:
             continue
+        match = re.fullmatch(rf"\s*([a-z_]+)\s*=\s*({NUMBER})\s*", line)
+        if not match:
+            raise PowerError(f"unparsed figure line: {line.strip()}")
         name, value = match.groups()
         if name in found:
             raise PowerError(f"{name} printed twice")
-        if not re.fullmatch(NUMBER, value):
-            raise PowerError(f"unreadable figure: {line.strip()}")
         found[name] = float(value)
     missing = [name for name in DECK_FIGURES if name not in found]
     if missing:

@@ -20,7 +20,7 @@
 * The mean is taken over the third row, from its count 40 to count 40 of
 * the fourth. The 255 columns' hold caps start from 0 V and each sample
 * pulls the bias lines down, so the held biases fall short of the lines by
-* about 20, 3.4 and 0.7 mV in the first three rows. Both ends of the window
+* about 22, 4 and 0.8 mV in the first three rows. Both ends of the window
 * sit in the precharge with the ramp in reset, so the ramp load and the hold
 * caps hold the same charge at each end.
 .param tfrom   = {tstart + 2*trow + 40*tcount}
@@ -139,12 +139,15 @@ tran 2n $&tstop 0 2n
 meas tran column_mean avg i(vsup_column) from=$&tfrom to=$&tto
 meas tran ramp_mean   avg i(vsup_ramp)   from=$&tfrom to=$&tto
 meas tran bias_mean   avg i(vsup_bias)   from=$&tfrom to=$&tto
-meas tran column_supply avg v(column_board) from=$&tfrom to=$&tto
-meas tran ramp_supply   avg v(ramp_board)   from=$&tfrom to=$&tto
-meas tran bias_supply   avg v(bias_board)   from=$&tfrom to=$&tto
-let column_ua = -1e6*column_mean
-let ramp_ua   = -1e6*ramp_mean
-let bias_ua   = -1e6*bias_mean
+meas tran column_level  avg v(column_board) from=$&tfrom to=$&tto
+meas tran ramp_level    avg v(ramp_board)   from=$&tfrom to=$&tto
+meas tran bias_level    avg v(bias_board)   from=$&tfrom to=$&tto
+let column_ua     = -1e6*column_mean
+let ramp_ua       = -1e6*ramp_mean
+let bias_ua       = -1e6*bias_mean
+let column_supply = column_level
+let ramp_supply   = ramp_level
+let bias_supply   = bias_level
 print column_ua ramp_ua bias_ua column_supply ramp_supply bias_supply
 
 * the column must convert in the measured row: its first CMPO rise after

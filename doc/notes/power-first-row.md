@@ -3,10 +3,9 @@
 ## 1. Failing case
 
 With the mean taken over the first row after power-up (count 40 of row 1 to count 40 of
-row 2), the power bench read bias_gen at 95.0 uA and the column at 4.84 uA (tt, schematic).
-The column's 512 mV input converted at code 411 in that row, against 508 in the rows after it.
-The following table gives the mean supply currents of each row, from one run of the deck
-extended to four rows (tt, schematic).
+row 2), the power bench read bias_gen at 95.0 uA and the column at 4.84 uA (tt, schematic),
+26.6 uA more and 2.4 uA less than in the third row. The following table gives the mean
+supply currents of each row, from one run of the deck extended to four rows (tt, schematic).
 
 | Row | Column (uA) | ramp_gen (uA) | bias_gen (uA) |
 |-----|-------------|---------------|---------------|
@@ -18,12 +17,11 @@ extended to four rows (tt, schematic).
 ## 2. Cause
 
 The 255 columns' hold capacitors start at 0 V. In the first row the bias line followers charge
-them (about 0.5 pF a column and line to 0.7 to 0.9 V), which bias_gen's supply carries and no
-later row repeats. The column's own held biases reach their level only late in the first
-sample and fall about 3.4 mV and 0.7 mV short in the next two, so its tail current, and with
-it the column's supply current, is low at first. The column sink's bias (VBN, with 35 pF of
-sink gates) is still rising during the first row, which moves COL and with it the first
-row's code.
+them (0.5 pF a column on each of three lines, to 0.7 to 0.9 V, about 290 pC), which
+bias_gen's supply carries and no later row repeats. Each sample also pulls the lines down,
+and they have not recovered when SMP opens. At tt the column's held tail bias falls short of
+its line by 22 mV, 4.0 mV and 0.8 mV in rows 1 to 3, so its tail current, and with it the
+column's supply current, is low in the first rows.
 
 ## 3. Fix
 
