@@ -100,8 +100,8 @@ Cbias_vref vref_far    0 2p
 * ---------------------------------------------------------------------------
 .param n_idle = 255
 
-* sink gates (bank8's 248-column values scaled to 255)
-Cgate_vbn  vbn_far  0 35p
+* sink gates, 385 fF a column on VBN and 18 fF on VCAS
+Cgate_vbn  vbn_far  0 98p
 Cgate_vcas vcas_far 0 4.6p
 
 * Ramp load: Cr in series with the rest of X (Cs and the comparator input),

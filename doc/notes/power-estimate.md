@@ -30,7 +30,7 @@ The logic part synthesises `rtl/` (top reaslope_logic, N_COLS = 256, SKY130_CELL
 readout clock gate is sky130_fd_sc_hd__dlclkp_1) with Yosys onto sky130_fd_sc_hd at
 tt_025C_1v80, then repairs fanout with OpenROAD (`benches/logic/power_repair.tcl`, at most 16
 loads a net, unplaced). `benches/logic/power_tb.sv` runs the netlist in Icarus on the kit's
-functional cell models (unit delay) for three rows at 160 MHz, with the 256 comparators
+functional cell models (unit delay) for two rows at 160 MHz, with the 256 comparators
 firing at codes spread from 4 to 1019 off the clock grid. It dumps exactly one row (the
 second), checks that the readout returns every column's code, and the script checks that no
 net moves at either end of the dump. OpenSTA (`benches/logic/power_sta.tcl`) reads that
