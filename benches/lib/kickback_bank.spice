@@ -7,9 +7,10 @@
 * ---------------------------------------------------------------------------
 * bias_gen and ramp_gen sit at the supply pins. The converting columns hang
 * on the far ends (the *_FAR ports), the 186 idle columns halfway along the
-* ramp and bias wires.
-.subckt kickback_bank IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PED RRST RRSTB SMP SMPB
+* ramp, bias and ground wires.
+.subckt kickback_bank IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PED RRST RRSTB SMP SMPB PRE
 + RAMP_FAR VBN_FAR VCAS_FAR VB_TAIL_FAR VB_CS_FAR VREF_FAR VDD_FAR VSS_FAR AVDD AVSS
++ tpre=0.3u tsel=0.6u treset=3.5u
 .param idle = 186
 
 * shared blocks
@@ -20,8 +21,9 @@ Xramp iramp vrs vrs_az RRST RRSTB PED vb_op ramp AVDD AVSS ramp_gen
 Xdecap AVDD AVSS sky130_fd_pr__cap_mim_m3_1 W=500 L=500 mult=2 m=2
 
 * rails, 2 ohm end to end
-Rvdd_rail AVDD VDD_FAR 2
-Rvss_rail AVSS VSS_FAR 2
+Rvdd_rail   AVDD    VDD_FAR 2
+Rvss_rail_1 AVSS    vss_mid 1
+Rvss_rail_2 vss_mid VSS_FAR 1
 
 * ramp wire, 14 mm of 1 um metal 3 in four sections
 Rramp_1 ramp   ramp_1   175
@@ -73,9 +75,11 @@ Cvbth_idle  vbth_idle  AVSS {idle*49f}
 Cvbch_idle  vbch_idle  AVSS {idle*23f}
 Cvrefh_idle vrefh_idle AVSS {idle*22f}
 
-* sink gates: four W=2 L=2 on VBN, the W=8 L=0.5 cascode on VCAS
-Cvbn_idle  vbn_mid  AVSS {idle*385f}
-Cvcas_idle vcas_mid AVSS {idle*12f}
+* Sinks on a lumped line at 0.3 V. They stay devices, not gate capacitors,
+* because each sink's channel charge on VBN and VCAS changes by tens of fC
+* between the precharge (triode) and the conversion (saturation).
+Xsink_idle col_idle vbn_mid vcas_mid PRE vss_mid col_sink mult={idle}
+Xin_idle   col_idle column_input step=0.3 lines={idle} tpre={tpre} tsel={tsel} treset={treset}
 .ends kickback_bank
 
 * ---------------------------------------------------------------------------
@@ -131,10 +135,13 @@ Rbump chip PIN {0.1/lines}
 Cpad  PIN  0   {0.3p*lines}
 .ends line_group
 
-* Column input: a bench source of 2 kohm (the pixel follower) that steps
-* from the signal level to the reset level at count 512
-.subckt column_input PIN vreset=1.42 step=0 treset=3.2u lines=1
-Vsrc  src 0 pwl(0 {vreset-step} {treset} {vreset-step} {treset+20n} {vreset})
+* Column input: a bench source of 2 kohm (the pixel follower). It holds the
+* previous row's reset level until count 0, sits at 0 V while no row is
+* selected, so that the precharge draws no current from it, takes the
+* signal level at count 48 and the reset level at count 512.
+.subckt column_input PIN vreset=1.42 step=0 tpre=0.3u tsel=0.6u treset=3.5u lines=1
+Vsrc  src 0 pwl(0 {vreset} {tpre} {vreset} {tpre+20n} 0 {tsel} 0 {tsel+20n} {vreset-step}
++               {treset} {vreset-step} {treset+20n} {vreset})
 Rsrc  src far {2k/lines}
 Xline far PIN line_group lines={lines}
 .ends column_input
