@@ -9,7 +9,8 @@
 .param n_amp_load = {8*mult}
 .param n_master   = {220*mult}
 .param n_pbias    = {36*mult}
-.param n_vbn      = {15*mult}
+.param n_vbn      = {60*mult}
+.param n_vbn_ref  = {4*mult}
 .param n_vcas     = {15*mult}
 .param n_tail     = {20*mult}
 .param n_cs       = {8*mult}
@@ -74,17 +75,20 @@ XRbias_cas     pbias        pbias_cas    VSS          sky130_fd_pr__res_high_po_
 * ---------------------------------------------------------------------------
 * Column sink bias
 * ---------------------------------------------------------------------------
-* VBN: W=4 L=4 at 3.75 uA, its drain held by a quarter of the sink cascode.
-* The area keeps the diode's flicker noise off the column lines, and the
-* sink gates of the bank (about 100 pF) filter what is left above 65 kHz.
+* VBN: four W=4 L=4 units at 15 uA under four cascode units, a copy of one
+* column's sink. The gates of the 256 sinks (about 100 pF) change their
+* channel charge by some 20 pC when PRE takes the lines down and up again,
+* and the start-up boost fires on the dip. Four units settle that within
+* 0.6 us (one unit took 2.3 us and still moved 12 mV across the ramp). The
+* area keeps the diode's flicker noise off the column lines.
 XMpvbn         vbn_top      pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_vbn} m={n_vbn}
 XMpvbn_cas     VBN          pbias_cas    vbn_top      VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=2     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_vbn} m={n_vbn}
-XMvbn_cas      VBN          VCAS         vbn_drain    VSS          sky130_fd_pr__nfet_g5v0d10v5 W=2     L=0.5   ad=0.58  as=0.58  pd=4.58   ps=4.58   mult={n_unit} m={n_unit}
-XMvbn          vbn_drain    VBN          VSS          VSS          sky130_fd_pr__nfet_01v8      W=4     L=4     ad=1.16  as=1.16  pd=8.58   ps=8.58   mult={n_unit} m={n_unit}
+XMvbn_cas      VBN          VCAS         vbn_drain    VSS          sky130_fd_pr__nfet_g5v0d10v5 W=2     L=0.5   ad=0.58  as=0.58  pd=4.58   ps=4.58   mult={n_vbn_ref} m={n_vbn_ref}
+XMvbn          vbn_drain    VBN          VSS          VSS          sky130_fd_pr__nfet_01v8      W=4     L=4     ad=1.16  as=1.16  pd=8.58   ps=8.58   mult={n_vbn_ref} m={n_vbn_ref}
 
-* VBN start-up boost. The sink gates would take the 3.75 uA branch about
-* 17 us to charge. While VBN is more than about 30 mV low, the sense device
-* (1/10 of the VBN device) cannot take the 0.25 uA pull-up, and the inverter
+* VBN start-up boost. The sink gates would take the 15 uA branch about
+* 4 us to charge. While VBN is more than about 30 mV low, the sense device
+* (1/10 of a VBN unit) cannot take the 0.25 uA pull-up, and the inverter
 * switches about 40 uA onto VBN; at the level it is off and draws nothing.
 * The switch is a standard-threshold device because an LVT one leaks 50 nA
 * into VBN at fast_hot.

@@ -8,8 +8,8 @@
 .param n_cascode = {4*mult}
 .param n_pre     = {mult}
 
-* Source and cascode are four units each of the bias_gen VBN branch
-* (W=4 L=4 under a W=2 L=0.5 cascode), so the sink is 4 x 3.75 uA and its
+* Source and cascode are four units each, as in the bias_gen VBN branch
+* (W=4 L=4 under a W=2 L=0.5 cascode), so the sink copies its 15 uA and its
 * source drain sits at the reference drain voltage. The source's area keeps
 * its flicker noise low on the column line.
 XMsrc src_drain VBN  VSS       VSS sky130_fd_pr__nfet_01v8      W=4 L=4   ad=1.16 as=1.16 pd=8.58  ps=8.58  mult={n_source}  m={n_source}

@@ -86,7 +86,7 @@ let vrs_leg_ua  = @m.xbias.xmplev.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
 let vref_ua     = @m.xbias.xmvref_servo.msky130_fd_pr__nfet_01v8[id]*1e6
 let iramp_ua    = i(vvground)*1e6
 
-let vbn_ratio      = vbn_ua/3.75
+let vbn_ratio      = vbn_ua/15
 let vcas_ratio     = vcas_ua/3.75
 let tail_ratio     = tail_ua/5
 let cs_ratio       = cs_ua/2

@@ -13,8 +13,9 @@ The plan was read against the specification by reviewers who had no part in it. 
 concrete cases through it by hand (headroom, range, stability and start-up at the worst corner,
 the logic's sequences, the budgets) and reported only faults that they could show, each with its
 failing case. A second reading of the plan added two cases (K1, K2), and a review of the first
-landed circuits, with short simulations at one corner at a time, added C1 to C8. The plan was
-fixed after each reading and no limit was eased.
+landed circuits, with short simulations at one corner at a time, added C1 to C8. Later work that
+changed the plan was read the same way (V1). The plan was fixed after each reading and no limit
+was eased.
 
 Each finding below names the fix and the test or run that covers it. A cover marked *open* does
 not exist yet, and its item stands in signoff/pending. Figures are from the schematic.
@@ -96,7 +97,7 @@ The following table lists the findings on the plan.
      - With a 4-code pedestal, inputs from about 1.019 V to 1.024 V clip at nominal gain.
      - Minor
      - None in the circuit. The datasheet states the window (about -4 mV to 1.019 V).
-     - Datasheet (*open*).
+     - README.md, section 3.
    * - K1
      - The lumped aggressor column passes mult=62 to the kit devices' mult only, which scales
        their mismatch and not their count, so 3 aggressors switch instead of 64 and a true shift
@@ -138,8 +139,8 @@ The following table lists the findings on the first landed circuits.
      - The column sink carried about 1.1 uA, not 15 uA, and its bench tied VBN to a source and
        printed nothing.
      - Serious
-     - The sink is a 4:1 copy of the VBN branch with its cascode scaled alike; its bench is biased
-       from bias_gen.
+     - The sink is a copy of the VBN branch in the same units, cascode included (4:1 at first,
+       1:1 since V1); its bench is biased from bias_gen.
      - ``sink.sink_ua`` (row ``sink_current``).
    * - C3
      - The auto-zero term alone gave 440-590 uV at the input: about 4.3 kT/C on 0.62 pF, referred
@@ -167,7 +168,8 @@ The following table lists the findings on the first landed circuits.
      - The ramp generator existed only in a note.
      - Serious
      - ramp_gen lands with ramp_stb and ramp_tran in the configuration.
-     - ``ramp_stb.phase_margin_deg`` (row ``ramp_phase_margin``) and ``ramp_tran`` at trim code 16.
+     - ``ramp_stb.phase_margin_deg`` (row ``ramp_phase_margin``) and
+       ``ramp_tran.trimmed_max_dev_mv`` (row ``ramp_line``, at most 1 mV) at every corner.
    * - C7
      - signoff/pending held one wildcard over every row.
      - Minor
@@ -178,3 +180,27 @@ The following table lists the findings on the first landed circuits.
      - Minor
      - cmp_tran is a bench of the configuration.
      - ``cmp_tran`` at every corner.
+
+4. Findings on later work
+=========================
+
+The following table lists the findings on changes made after the first circuits landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - V1
+     - VBN settled on one diode unit (3.75 uA) with C/gm of 2.3 us. The first row after power-up
+       converted 6 of 8 columns at tt, and in every row the precharge fired the start-up boost,
+       so VBN fell 11 mV during the ramp.
+     - Serious
+     - The VBN branch is four units at 15 uA, a 1:1 copy of one sink, which settles in 0.56 us.
+       The bias_gen budget of 80 uA is met at tt (79.8 uA).
+     - ``row.first_row_columns_converted`` (row ``startup``) and ``kickback.vbn_row_drift_mv``
+       (row ``vbn_row_drift``, within 2 mV), with the idle sinks as devices.
