@@ -1,21 +1,110 @@
 # reaslope
 
-reaslope is a hard macro for the readout IC of a large-area CMOS X-ray flat panel: 256 columns of
-10-bit single-slope ADCs on SKY130 with a trimmed ramp. Each column converts the delta-reset sample of
-a 3T pixel within a 10.8 us row for under 30 uW.
+reaslope is a hard macro for the readout IC of a large-area CMOS X-ray flat panel. It holds 256
+columns of 10-bit single-slope ADCs on SKY130 (1.8 V) with one production-trimmed ramp. Each column
+takes the delta-reset sample of a 3T pixel that arrives through a bump from the sensor chip and
+converts it within one 10.8 us row (3072 rows at 30 fps) for under 30 uW. The comparator biases are
+sampled onto each column's own capacitors and isolated during conversion, so the columns that fire
+together cannot move other columns' codes through a shared bias net.
 
-## 1. Status
+## 1. Block diagram
 
-The first cut of the blocks is under way. No row of the specification is measured yet, so the
-sign-off ends at SIGNOFF OPEN and every open item is listed in signoff/pending. Only SIGNOFF PASS is
-signed off.
+The signal chain of one column and the shared blocks are shown below.
 
-## 2. Commands
+```
+ sensor chip                          column c of 256, 55 um pitch                    shared, once
+ 3T pixel -- 169 mm line -- bump -- COL --+-- col_sink   15 uA cascoded sink, PRE pull-down
+                                          +-- Cs 200 fF --+
+                                 RAMP ------- Cr 200 fF --+-- X -- col_cmp -- CMPO -- col_latch[9:0]
+                                                              |   auto-zeroed OTA, CS stage
+                                       col_sbias -- held VB_TAIL, VB_CS, VREF (sampled, isolated)
 
-The project needs the `signoff` command (the sign-off tool), ngspice 45 with d_cosim, Icarus Verilog
-and Python 3.
+ bias_gen   IREF (10 uA, board) -> VBN, VCAS, VB_TAIL, VB_CS, VREF, VRS, VRS_AZ, VB_OP, IRAMP (TRIM[4:0])
+ ramp_gen   IRAMP -> Miller integrator on 20 pF MIM, two-stage amplifier -> RAMP (256 columns)
+ logic      seq (row phases), gray_cnt (10 bit, 160 MHz), col_latch x256, readout (clock-gated)
+```
 
-| command | what it does |
+The analog blocks are hand-written ngspice subcircuits under analog/, one block a file. The levels
+column.spice and bank8.spice hold no devices of their own. The conversion control is synthesisable
+SystemVerilog under rtl/.
+
+## 2. Results
+
+The following table gives the figure of every row from the sign-off run
+`signoff run signoff/reaslope.toml` of commit fa56a8f, made by .ci/run on a clean clone in
+18.6 minutes on 8 cores. Every figure is from the schematic, as no layout is drawn yet. "Worst"
+is the worst of the three corners (tt; slow_cold: ss, 1.62 V, -20 C; fast_hot: ff, 1.98 V, 85 C)
+and "Where" is the corner that gave it, unless the row is judged at tt alone.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| row_tt | at most 20 | 9.698 | LSB | tt | met |
+| row_function | at least 8 | 8 | columns | tt | met |
+| startup | at least 8 | 8 | columns | tt | met |
+| gain_error_trimmed | at most 2 | 0.3836 | % FS | slow_cold | met |
+| victim_shift | at most 1 | 0.25952 | LSB | tt | met |
+| victim_shift_stretch | at most 0.25 | 0.25952 | LSB | tt | missed (stretch) |
+| fpn_offset | at most 1.5 | 0.15071 | mV | tt, sigma of 30 samples | met |
+| noise | at most 400 | 436.06 | uV rms | fast_hot | missed |
+| power_column | at most 30 | 21.241 | uW | tt | met |
+| power_ramp_bias | at most 400 | 364.7 | uW | tt | met |
+| ramp_phase_margin | at least 55 | 68.281 | deg | fast_hot | met |
+| cmp_phase_margin | at least 60 | 84.933 | deg | tt | met |
+| inl | at most 2 |  | LSB |  | not built yet |
+| inl_stretch | at most 1 |  | LSB |  | not built yet |
+| model_agreement | at most 2 |  | LSB |  | not built yet |
+| logic_bench | at most 0 |  |  |  | not built yet |
+| logic_reset | at most 0 |  |  |  | not built yet |
+| flow_routing | at most 0 |  |  |  | not built yet |
+| flow_setup_slow | at least 0 |  | ns |  | not built yet |
+| flow_hold_slow | at least 0 |  | ns |  | not built yet |
+| flow_setup_fast | at least 0 |  | ns |  | not built yet |
+| flow_hold_fast | at least 0 |  | ns |  | not built yet |
+| flow_period | at most 6.25 |  | ns |  | not built yet |
+| flow_derate | at least 5 |  | % |  | not built yet |
+| dark_code | at least 1, at most 7 | 1 | code | slow_cold | met |
+| sink_current | at least 13.5 | 15.133 | uA | slow_cold | met |
+| bias_ratio | at most 5 | 1.8259 | % | tt | met |
+| pgate_headroom | at least 0.7 | 0.82347 | V | slow_cold | met |
+| iref_phase_margin | at least 55 | 82.678 | deg | fast_hot | met |
+| iref_pin_drift | at most 10 | 1.4932 | mV | slow_cold | met |
+| trim_monotonic | at least 1 | 1 |  | tt | met |
+| trim_step_min | at least 1 | 1.2791 | % | slow_cold | met |
+| trim_step_max | at most 1.3 | 1.2821 | % | slow_cold | met |
+| hold_droop | at most 0.05 | 0.0037 | mV | fast_hot | met |
+| cx_ratio | at most 2.25 | 2.1685 |  | fast_hot | met |
+| control_lines | at most 0 | 0 | lines | tt | met |
+| kickback_lumped | at least 61, at most 63 | 62 |  | tt | met |
+| vbn_row_drift | at least -2, at most 2 | -1.1426 | mV | fast_hot | met |
+| ramp_line | at most 1 | 0.39845 | mV | fast_hot | met |
+
+The rows from dark_code down are the project's own, and the rows above are the specification's.
+The noise figure is an estimate from .noise plus computed kT/C, as ngspice has no periodic noise
+analysis. Every figure comes from the schematic.
+
+Open items, with their measured figures, are listed in signoff/pending, which CI prints.
+
+## 3. Input range
+
+The input is the pixel's reset level minus its signal level at the COL pin. One code is 1 mV at
+the trimmed slope, and a dark column lands at code 4 (1 to 7 over the corners), so offsets down
+to about -4 mV still convert. At nominal gain, inputs up to 1.019 V convert. Inputs from there to
+1.024 V clip, and a column whose comparator never fires reads 1023 with its overflow flag. After
+trim (within 0.65%, plus drift) an input of 1.0 V lands at code 1016 or below.
+
+## 4. Commands
+
+| Command | What it does |
 |---|---|
-| `make` | builds the logic and runs a block bench at typical |
-| `make test` | what CI runs: `signoff run signoff/reaslope.toml` |
+| `make` | builds the logic and runs the row bench at typical, printing each column's input and code |
+| `make test` | what CI runs: the tests of the project's scripts, then `signoff run signoff/reaslope.toml` |
+
+The project needs the `signoff` command, the project's sign-off tool, installed on this machine. Its
+last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim
+and the Icarus library, Icarus Verilog 13, Yosys, OpenROAD with OpenSTA, Python 3 and the sky130A
+PDK under $PDK_ROOT.
+
+## 5. Documents
+
+- doc/design_review.rst: the findings of the design reviews, their fixes and the runs that cover them.
+- doc/notes/: one note for each design failure met, with its cause and fix.
