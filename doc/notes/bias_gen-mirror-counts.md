@@ -38,3 +38,6 @@ Every branch is within 2.7% of plan at every corner, against the 5% row at tt. T
 mostly the pin current itself (9.14 uA at tt, 9.16 uA at fast_hot), which is above the plan's
 9 uA because the pin now sits at 0.86 V and loses less to the board source's 1 Mohm. The block
 draws 68.3 uA at tt, inside the 80 uA budget.
+
+The VBN branch has since become four units at 15 uA, a 1:1 copy of one sink
+(bias_gen-vbn-settling.md); the figures above are of the commit named here.

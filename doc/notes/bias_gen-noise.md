@@ -82,3 +82,6 @@ met at tt and slow_cold and missed at fast_hot (noise-estimate.md, section 4).
 A transient of bias_gen with ramp_gen and the 256-column load over five rows (tt, run once, not
 kept) shows VRS 32 uV below its DC level when the ramp starts, and a pedestal of 16.16 mV in
 every row, so the 20 pF do not disturb the pedestal step.
+
+The VBN branch has since become four units at 15 uA, a 1:1 copy of one sink
+(bias_gen-vbn-settling.md); the figures above are of the commit named here.

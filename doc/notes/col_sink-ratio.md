@@ -36,3 +36,6 @@ The sink stays within 15 uA +-10% at both ends of the window at every corner, an
 COL below 0.2 V in 0.3 us. At fast_hot with the supply at 1.62 V, run once, sink_ua read 15.19
 and pre_mv 13.2. Each column now loads VBN with 385 fF of gate, against 96 fF with the W=2 L=2
 source.
+
+The VBN branch has since become four units at 15 uA, a 1:1 copy of one sink
+(bias_gen-vbn-settling.md); the figures above are of the commit named here.
