@@ -87,10 +87,13 @@ Open items, with their measured figures, are listed in signoff/pending, which CI
 ## 3. Input range
 
 The input is the pixel's reset level minus its signal level at the COL pin. One code is 1 mV at
-the trimmed slope, and a dark column lands at code 4 (1 to 7 over the corners), so offsets down
-to about -4 mV still convert. At nominal gain, inputs up to 1.019 V convert. Inputs from there to
-1.024 V clip, and a column whose comparator never fires reads 1023 with its overflow flag. After
-trim (within 0.65%, plus drift) an input of 1.0 V lands at code 1016 or below.
+the trimmed slope. The ramp starts 24 counts before code 0, so that a dark column lands at code 4
+and offsets down to about -4 mV still convert. In the sign-off run of fa56a8f (schematic) the dark
+column read code 4 at tt, 1 at slow_cold and 6 at fast_hot. The rest of this section is computed
+from the slope and the pedestal, not simulated. At nominal gain, inputs up to 1.019 V convert.
+Inputs from there to 1.024 V clip, and a column whose comparator never fires reads 1023 with its
+overflow flag. After trim (within 0.65%, plus drift) an input of 1.0 V lands at code 1016 or
+below.
 
 ## 4. Commands
 

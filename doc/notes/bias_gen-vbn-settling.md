@@ -43,8 +43,9 @@ charge.
 
 ## 4. Results
 
-The following figures come from `signoff sim` on the schematic of the working tree on top of
-commit 8b2f195, one corner a run.
+The following figures come from `signoff sim` on the schematic of the files committed as
+fa56a8f, one corner a run. The sign-off run of fa56a8f in CI gave the same figures for every row
+that it judges.
 
 | Figure (bench) | tt | slow_cold | fast_hot |
 |---|---|---|---|
