@@ -4,7 +4,7 @@
 RTL = rtl/seq.sv rtl/gray_cnt.sv rtl/col_latch.sv rtl/clock_gate.sv rtl/readout.sv rtl/reaslope_logic.sv
 CONFIG = signoff/reaslope.toml
 
-.PHONY: all rtl unit test clean
+.PHONY: all rtl layout unit test clean
 
 # row bench at typical: each column's input and code
 all: rtl
@@ -16,11 +16,15 @@ build/rtl/row_logic: $(RTL) benches/logic/row_logic.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
+# column core GDS
+layout:
+	python3 layout/column.py build/gds
+
 # tests of the project's own measurement scripts
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-test: rtl unit
+test: rtl layout unit
 	signoff run $(CONFIG)
 
 clean:
