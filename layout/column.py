@@ -136,10 +136,169 @@ def ptap(block, x0, y0, x1, y1):
 
 
 # ---------------------------------------------------------------------------
+# Device rows
+# ---------------------------------------------------------------------------
+# A strip is one diffusion with gates across it: gates[i] lies between the
+# source/drain regions sd[i] and sd[i + 1]. Every gate has its own contact
+# above the diffusion, and every terminal a met1 stub up to the met2 track of
+# its net in the channel over the row.
+SD = 0.75           # source/drain region, keeps stubs 0.16 um apart at a via
+PAD_GAP = 0.3       # diffusion to poly contact pad
+TRACK_PITCH = 0.56
+STUB = 0.26
+KINDS = {
+    "nfet":  dict(well="p", implant=NSDM, extra=None),
+    "nlvt":  dict(well="p", implant=NSDM, extra=LVTN),
+    "pfet":  dict(well="n", implant=PSDM, extra=None),
+    "plvt":  dict(well="n", implant=PSDM, extra=LVTN),
+    "nhv":   dict(well="p", implant=NSDM, extra=HVI),
+}
+
+
+class Strip:
+    def __init__(self, kind, w, l, gates, sd, gap=0.6):
+        assert len(sd) == len(gates) + 1
+        self.kind, self.w, self.l = kind, w, l
+        self.gates, self.sd, self.gap = gates, sd, gap
+        self.length = len(gates) * l + len(sd) * SD
+
+
+def device(kind, w, l, d, g, s, nf=1, gap=0.6):
+    """One transistor of nf fingers, drain on the first region."""
+    sd = [d if i % 2 == 0 else s for i in range(nf + 1)]
+    return Strip(kind, w / nf, l, [g] * nf, sd, gap)
+
+
+class Row:
+    """Strips side by side over shared taps, wired in a channel above."""
+
+    def __init__(self, block, x0, y0):
+        self.block, self.x0, self.y0 = block, x0, y0
+        self.stubs = []          # (net, x, y_bottom)
+        self.reaches = []        # (net, x) that a track must reach
+        self.groups = []         # (well, x0, x1)
+        self.nets = []
+        self.top = y0
+
+    def place(self, strips):
+        block = self.block
+        x = self.x0
+        for strip in strips:
+            kind = KINDS[strip.kind]
+            x0, y0 = x, self.y0
+            x1, y1 = x0 + strip.length, y0 + strip.w
+            block.rect(DIFF, x0, y0, x1, y1)
+            block.rect(kind["implant"], x0 - 0.3, y0 - 0.125, x1 + 0.3, y1 + 0.125)
+            if kind["extra"] is not None:
+                margin = 0.3
+                block.rect(kind["extra"], x0 - margin, y0 - 0.3, x1 + margin, y1 + PAD_GAP + 0.5)
+
+            # source/drain contacts
+            position = x0
+            for index, net in enumerate(strip.sd):
+                centre = position + SD / 2
+                count = max(1, int((strip.w - 0.12 - 0.17) / 0.36 + 1e-6) + 1)
+                span = (count - 1) * 0.36
+                bottom = y0 + strip.w / 2 - span / 2
+                for k in range(count):
+                    block.box(LICON, centre, bottom + k * 0.36, 0.17, 0.17)
+                block.rect(LI, centre - 0.085, bottom - 0.165, centre + 0.085, bottom + span + 0.165)
+                for k in range(count):
+                    block.box(MCON, centre, bottom + k * 0.36, 0.17, 0.17)
+                self.stubs.append((net, centre, bottom - 0.145))
+                position += SD
+                if index < len(strip.gates):
+                    self._gate(strip, position, strip.gates[index])
+                    position += strip.l
+            self.groups.append((kind["well"], x0, x1, strip))
+            x = x1 + strip.gap
+        self.x_end = x
+        return self
+
+    def _gate(self, strip, x0, net):
+        block = self.block
+        y0, y1 = self.y0, self.y0 + strip.w
+        centre = x0 + strip.l / 2
+        pad_w = max(strip.l, 0.33)
+        pad_y0 = y1 + PAD_GAP
+        block.rect(POLY, x0, y0 - 0.13, x0 + strip.l, pad_y0)
+        block.rect(POLY, centre - pad_w / 2, pad_y0, centre + pad_w / 2, pad_y0 + 0.33)
+        block.box(LICON, centre, pad_y0 + 0.165, 0.17, 0.17)
+        block.rect(NPC, centre - pad_w / 2 - 0.1, pad_y0 - 0.1, centre + pad_w / 2 + 0.1, pad_y0 + 0.43)
+        block.rect(LI, centre - 0.085, pad_y0, centre + 0.085, pad_y0 + 0.33)
+        block.box(MCON, centre, pad_y0 + 0.165, 0.17, 0.17)
+        self.stubs.append((net, centre, pad_y0 + 0.02))
+
+    def taps(self, vss="VSS", vdd="VDD"):
+        """Tap strips under each run of one well type, a well over the n
+        runs, and a rail stub at the run's first x."""
+        block = self.block
+        runs = []
+        for well, x0, x1, strip in self.groups:
+            if runs and runs[-1][0] == well:
+                runs[-1][2] = x1
+                runs[-1][3].append(strip)
+            else:
+                runs.append([well, x0, x1, [strip]])
+        tap_y1 = self.y0 - 0.45
+        tap_y0 = tap_y1 - 0.41
+        for well, x0, x1, strips in runs:
+            net = vss if well == "p" else vdd
+            implant = PSDM if well == "p" else NSDM
+            block.rect(TAP, x0, tap_y0, x1, tap_y1)
+            block.rect(implant, x0 - 0.3, tap_y0 - 0.125, x1 + 0.3, tap_y1 + 0.125)
+            block.rect(LI, x0, tap_y0, x1, tap_y1)
+            block.cuts(LICON, x0 + 0.12, tap_y0 + 0.12, x1 - 0.12, tap_y1 - 0.12)
+            block.cuts(MCON, x0 + 0.1, tap_y0 + 0.05, x1 - 0.1, tap_y1 - 0.05)
+            block.rect(MET1, x0, tap_y0, x1, tap_y1)
+            self.stubs.append((net, x0 - 0.5, tap_y0))
+            block.rect(MET1, x0 - 0.5 - STUB / 2, tap_y0, x0, tap_y1)
+            if well == "n":
+                top = self.y0 + max(s.w for s in strips)
+                block.rect(NWELL, x0 - 0.18 - 0.6, tap_y0 - 0.18, x1 + 0.18, top + 0.18)
+        self.tap_y0 = tap_y0
+
+    def reach(self, net, x):
+        self.reaches.append((net, x))
+
+    def channel(self, order=None, ports=()):
+        """One met2 track per net above the row, stubs up to them."""
+        block = self.block
+        nets = []
+        for net, _, _ in self.stubs:
+            if net not in nets:
+                nets.append(net)
+        if order:
+            nets = [n for n in order if n in nets] + [n for n in nets if n not in order]
+        top = max(y for _, _, y in self.stubs)
+        base = self.y0 + max(s.w for _, _, _, s in self.groups) + PAD_GAP + 0.33 + 0.6
+        self.track = {}
+        for index, net in enumerate(nets):
+            y = base + index * TRACK_PITCH
+            xs = [x for n, x, _ in self.stubs if n == net]
+            xs += [x for n, x in self.reaches if n == net]
+            self.track[net] = y
+            left = min(xs) - 0.2
+            right = max(xs) + 0.2
+            if net in ports:
+                left = min(left, self.x0 - 1.5)
+            block.rect(MET2, left, y - STUB / 2, right, y + STUB / 2)
+            if net in ports:
+                block.port(net, MET2, left, y - STUB / 2, left + 0.8, y + STUB / 2)
+        for net, x, y0 in self.stubs:
+            y = self.track[net]
+            block.rect(MET1, x - STUB / 2, y0, x + STUB / 2, y)
+            block.box(MET1, x, y, 0.32, 0.32)
+            block.box(VIA1, x, y, 0.15, 0.15)
+        self.top = base + len(nets) * TRACK_PITCH
+        return self.track
+
+
+# ---------------------------------------------------------------------------
 # col_cds: Cs and Cr as interleaved MIM units
 # ---------------------------------------------------------------------------
 CDS_UNIT = 4.81
-CDS_TOP = 1.4
+CDS_TOP = 0.6
 CDS_PATTERN = ["DDDDDD",
                "DSRRSD",
                "DRSSRD",
@@ -231,8 +390,8 @@ def col_cds():
         x_first = origin[(row, 1)][0]
         x_last = origin[(row, columns - 2)][0] + unit
         y0 = row * pitch_y
-        block.rect(MET4, x_first + unit / 2, y0 + unit / 2 - 0.3, x_last - unit / 2, y0 + unit / 2 + 0.3)
-    block.rect(MET4, centre - 0.3, -2.5, centre + 0.3, max(active_rows) * pitch_y + unit / 2 + 0.3)
+        block.rect(MET4, x_first + unit / 2, y0 + unit / 2 - 0.15, x_last - unit / 2, y0 + unit / 2 + 0.15)
+    block.rect(MET4, centre - 0.15, -2.5, centre + 0.15, max(active_rows) * pitch_y + unit / 2 + 0.15)
     block.port("X", MET4, centre - 0.3, -2.5, centre + 0.3, -1.7)
 
     # met5 shield over the array, on the dummy net
@@ -250,7 +409,82 @@ def col_cds():
     return block
 
 
-CELLS = {"col_cds": col_cds}
+# ---------------------------------------------------------------------------
+# Capacitors under a row, wired to the row's channel
+# ---------------------------------------------------------------------------
+def cap_to_track(block, row, x, y_from, net, layer):
+    """Riser on met3 (bottom plate) or met4 (top plate) from y_from up to the
+    net's track, with the via stack down to met2 there."""
+    y = row.track[net]
+    block.rect(layer, x - 0.3, y_from, x + 0.3, y + 0.3)
+    if layer == MET4:
+        block.box(VIA3, x, y, 0.2, 0.2)
+    block.box(MET3, x, y, 0.6, 0.6)
+    block.box(VIA2, x, y, 0.2, 0.2)
+    block.box(MET2, x, y, 0.5, 0.4)
+
+
+class CapRow:
+    """MIM caps (top net, bottom net, side) left to right with their top
+    edges at y_top, each with a riser per plate up to the row's channel."""
+
+    def __init__(self, row, caps, x0, y_top, gap=1.6):
+        self.row, self.y_top = row, y_top
+        self.caps = []
+        x = x0
+        for top_net, bottom_net, size in caps:
+            self.caps.append((x, top_net, bottom_net, size))
+            row.reach(top_net, x + size / 2)
+            row.reach(bottom_net, x + 0.6)
+            x += size + 0.28 + gap
+        self.x_end = x - gap
+
+    def draw(self, block):
+        y_top = self.y_top
+        for x, top_net, bottom_net, size in self.caps:
+            y0 = y_top - 0.14 - size
+            mim(block, x, y0, size, top=2.0)
+            centre = x + size / 2
+            block.rect(MET4, centre - 0.3, y0 + size / 2, centre + 0.3, y_top)
+            cap_to_track(block, self.row, centre, y_top, top_net, MET4)
+            cap_to_track(block, self.row, x + 0.6, y_top - 0.14, bottom_net, MET3)
+
+
+# ---------------------------------------------------------------------------
+# col_sbias: sampling switches, drivers and hold caps
+# ---------------------------------------------------------------------------
+def col_sbias():
+    block = Block("col_sbias")
+    n, p = 0.42, 0.84
+    strips = [
+        device("nfet", n, 0.15, "smpb_inner", "SMP", "VSS"),
+        device("nfet", n, 0.15, "smp_gate", "smpb_inner", "VSS"),
+        device("nfet", n, 0.15, "smp_inner", "SMPB", "VSS"),
+        device("nfet", n, 0.15, "smpb_gate", "smp_inner", "VSS"),
+        device("nlvt", n, 0.35, "VB_TAIL", "smp_gate", "VBTH"),
+        device("nlvt", n, 0.35, "VB_CS", "smp_gate", "VBCH"),
+        device("nlvt", n, 0.35, "VREF", "smp_gate", "VREFH", gap=1.4),
+        device("plvt", n, 0.35, "VB_TAIL", "smpb_gate", "VBTH"),
+        device("plvt", n, 0.35, "VB_CS", "smpb_gate", "VBCH"),
+        device("plvt", n, 0.35, "VREF", "smpb_gate", "VREFH"),
+        device("pfet", p, 0.15, "smpb_inner", "SMP", "VDD"),
+        device("pfet", p, 0.15, "smp_gate", "smpb_inner", "VDD"),
+        device("pfet", p, 0.15, "smp_inner", "SMPB", "VDD"),
+        device("pfet", p, 0.15, "smpb_gate", "smp_inner", "VDD"),
+    ]
+    ports = ["VB_TAIL", "VB_CS", "VREF", "SMP", "SMPB", "VBTH", "VBCH", "VREFH", "VDD", "VSS"]
+    row = Row(block, 2.0, 0.0).place(strips)
+    row.taps()
+
+    # hold caps under the taps, bottom plates on VSS
+    caps = [("VBTH", "VSS", 16.0), ("VBCH", "VSS", 16.0), ("VREFH", "VSS", 16.0)]
+    holds = CapRow(row, caps, 0.5, row.tap_y0 - 1.0)
+    row.channel(order=["VSS", "VBTH", "VBCH", "VREFH", "VB_TAIL", "VB_CS", "VREF"], ports=ports)
+    holds.draw(block)
+    return block
+
+
+CELLS = {"col_cds": col_cds, "col_sbias": col_sbias}
 
 
 def main(argv):
