@@ -261,18 +261,20 @@ class Row:
     def reach(self, net, x):
         self.reaches.append((net, x))
 
-    def channel(self, order=None, ports=()):
+    def channel(self, order=None, ports=(), last=()):
         """One met2 track per net above the row, stubs up to them."""
         block = self.block
         nets = []
-        for net, _, _ in self.stubs:
+        for net in [n for n, _, _ in self.stubs] + [n for n, _ in self.reaches]:
             if net not in nets:
                 nets.append(net)
         if order:
             nets = [n for n in order if n in nets] + [n for n in nets if n not in order]
+        nets = [n for n in nets if n not in last] + [n for n in last if n in nets]
         top = max(y for _, _, y in self.stubs)
         base = self.y0 + max(s.w for _, _, _, s in self.groups) + PAD_GAP + 0.33 + 0.6
         self.track = {}
+        self.extent = {}
         for index, net in enumerate(nets):
             y = base + index * TRACK_PITCH
             xs = [x for n, x, _ in self.stubs if n == net]
@@ -283,6 +285,7 @@ class Row:
             if net in ports:
                 left = min(left, self.x0 - 1.5)
             block.rect(MET2, left, y - STUB / 2, right, y + STUB / 2)
+            self.extent[net] = (left, right)
             if net in ports:
                 block.port(net, MET2, left, y - STUB / 2, left + 0.8, y + STUB / 2)
         for net, x, y0 in self.stubs:
@@ -426,28 +429,83 @@ def cap_to_track(block, row, x, y_from, net, layer):
 
 class CapRow:
     """MIM caps (top net, bottom net, side) left to right with their top
-    edges at y_top, each with a riser per plate up to the row's channel."""
+    edges at y_top, each with a riser per plate up to a row's channel."""
 
-    def __init__(self, row, caps, x0, y_top, gap=1.6):
-        self.row, self.y_top = row, y_top
+    def __init__(self, caps, x0, y_top, gap=1.6):
+        self.y_top = y_top
         self.caps = []
+        self.points = []
         x = x0
         for top_net, bottom_net, size in caps:
             self.caps.append((x, top_net, bottom_net, size))
-            row.reach(top_net, x + size / 2)
-            row.reach(bottom_net, x + 0.6)
+            self.points += [(top_net, x + size / 2), (bottom_net, x + size - 0.6)]
             x += size + 0.28 + gap
         self.x_end = x - gap
 
-    def draw(self, block):
+    def draw(self, block, row):
         y_top = self.y_top
         for x, top_net, bottom_net, size in self.caps:
             y0 = y_top - 0.14 - size
             mim(block, x, y0, size, top=2.0)
             centre = x + size / 2
             block.rect(MET4, centre - 0.3, y0 + size / 2, centre + 0.3, y_top)
-            cap_to_track(block, self.row, centre, y_top, top_net, MET4)
-            cap_to_track(block, self.row, x + 0.6, y_top - 0.14, bottom_net, MET3)
+            cap_to_track(block, row, centre, y_top, top_net, MET4)
+            cap_to_track(block, row, x + size - 0.6, y_top - 0.14, bottom_net, MET3)
+
+
+def link(block, rows, net, x):
+    """Met3 from the net's track in the lowest row channel to the highest."""
+    ys = [row.track[net] for row in rows if net in row.track]
+    block.rect(MET3, x - 0.2, min(ys) - 0.3, x + 0.2, max(ys) + 0.3)
+    for y in ys:
+        block.box(VIA2, x, y, 0.2, 0.2)
+        block.box(MET2, x, y, 0.5, 0.4)
+
+
+def stack(block, strips_by_row, x0, y0, ports, orders, reach=None, last=()):
+    """Rows of strips one over the other, each with its own channel; nets
+    met in more than one channel are joined by met3 links left of x0."""
+    nets_by_row = []
+    for strips in strips_by_row:
+        nets = set()
+        for strip in strips:
+            nets.update(strip.gates)
+            nets.update(strip.sd)
+        nets_by_row.append(nets)
+    kinds = [set(KINDS[s.kind]["well"] for s in strips) for strips in strips_by_row]
+    for index, wells in enumerate(kinds):
+        if "p" in wells:
+            nets_by_row[index].add("VSS")
+        if "n" in wells:
+            nets_by_row[index].add("VDD")
+    if reach:
+        for net, _ in reach:
+            nets_by_row[0].add(net)
+    shared = sorted(n for n in set.union(*nets_by_row)
+                    if sum(n in nets for nets in nets_by_row) > 1)
+    link_x = {net: 0.5 + index * 0.8 for index, net in enumerate(shared)}
+    start = x0 + len(shared) * 0.8
+
+    rows = []
+    y = y0
+    labelled = set()
+    for index, strips in enumerate(strips_by_row):
+        row = Row(block, start, y).place(strips)
+        row.taps()
+        for net, x in link_x.items():
+            if net in nets_by_row[index]:
+                row.reach(net, x)
+        if index == 0 and reach:
+            for net, x in reach:
+                row.reach(net, x)
+        mine = [n for n in ports if n in nets_by_row[index] and n not in labelled]
+        labelled.update(mine)
+        row.channel(order=orders[index], ports=mine, last=last if index == 0 else ())
+        rows.append(row)
+        y = row.top + 1.6
+    for net, x in link_x.items():
+        link(block, rows, net, x)
+    return rows
 
 
 # ---------------------------------------------------------------------------
@@ -478,13 +536,86 @@ def col_sbias():
 
     # hold caps under the taps, bottom plates on VSS
     caps = [("VBTH", "VSS", 16.0), ("VBCH", "VSS", 16.0), ("VREFH", "VSS", 16.0)]
-    holds = CapRow(row, caps, 0.5, row.tap_y0 - 1.0)
+    holds = CapRow(caps, 0.5, row.tap_y0 - 1.0)
+    for net, x in holds.points:
+        row.reach(net, x)
     row.channel(order=["VSS", "VBTH", "VBCH", "VREFH", "VB_TAIL", "VB_CS", "VREF"], ports=ports)
-    holds.draw(block)
+    holds.draw(block, row)
     return block
 
 
-CELLS = {"col_cds": col_cds, "col_sbias": col_sbias}
+# ---------------------------------------------------------------------------
+# col_cmp: auto-zeroed comparator
+# ---------------------------------------------------------------------------
+def col_cmp():
+    block = Block("col_cmp")
+
+    # pair ABBA between dummies, each of XM1 and XM2 as two fingers of 3 um
+    pair = Strip("nlvt", 3.0, 0.5,
+                 gates=["out", "X", "VREFH", "VREFH", "X", "out"],
+                 sd=["out", "out", "tail", "mir", "tail", "out", "out"])
+    mirror = Strip("plvt", 2.0, 2.0,
+                   gates=["mir", "mir", "mir", "out"],
+                   sd=["mir", "mir", "VDD", "out", "out"])
+    analog = [
+        device("nfet", 4.4, 2.0, "tail", "VBTH", "VSS", nf=2),
+        device("nfet", 2.0, 2.0, "sink", "VBCH", "VSS"),
+        pair,
+        device("nlvt", 0.42, 0.35, "out", "az_gate", "X"),
+        device("nlvt", 10.0, 0.15, "out", "az_late", "band_hold", nf=4),
+        device("nlvt", 0.42, 0.35, "gate", "az_gate", "cs"),
+        device("nlvt", 0.42, 0.35, "hold", "az_gate", "out"),
+        device("nlvt", 1.0, 1.0, "cs", "hold", "sink"),
+        device("nlvt", 4.0, 0.5, "VDD", "hold", "cs", nf=2),
+    ]
+    output = [
+        device("nfet", 0.42, 1.0, "CMPO", "cs", "VSS"),
+        device("nfet", 0.42, 0.15, "CMPO", "az_gate", "VSS", gap=1.4),
+        mirror,
+        device("plvt", 0.42, 0.35, "out", "azb_gate", "X"),
+        device("plvt", 2.0, 1.0, "cs", "gate", "VDD"),
+        device("pfet", 0.42, 0.35, "gate", "azb_gate", "cs"),
+        device("pfet", 2.0, 0.35, "pn", "az_gate", "VDD"),
+        device("pfet", 2.0, 0.35, "CMPO", "cs", "pn"),
+    ]
+    drivers = [
+        device("nfet", 0.42, 0.15, "azb_inner", "AZ", "VSS"),
+        device("nfet", 0.42, 0.15, "az_gate", "azb_inner", "VSS"),
+        device("nfet", 0.42, 0.15, "az_inner", "AZB", "VSS"),
+        device("nfet", 0.42, 0.15, "azb_gate", "az_inner", "VSS"),
+        device("nfet", 0.42, 1.0, "late_inner", "az_gate", "VSS"),
+        device("nfet", 0.42, 1.0, "az_late", "late_inner", "VSS", gap=1.4),
+        device("pfet", 0.84, 0.15, "azb_inner", "AZ", "VDD"),
+        device("pfet", 0.84, 0.15, "az_gate", "azb_inner", "VDD"),
+        device("pfet", 0.84, 0.15, "az_inner", "AZB", "VDD"),
+        device("pfet", 0.84, 0.15, "azb_gate", "az_inner", "VDD"),
+        device("pfet", 0.42, 1.0, "late_inner", "az_gate", "VDD"),
+        device("pfet", 0.42, 1.0, "az_late", "late_inner", "VDD"),
+    ]
+
+    # band-limit, output, coupling and hold caps under the analog row; the
+    # hold cap sits under MC and MD at the row's right end
+    caps = CapRow([("band_hold", "VSS", 31.6), ("out", "VSS", 3.5),
+                   ("gate", "out", 5.0), ("hold", "VSS", 7.0)], 0.5, None)
+    ports = ["X", "VREFH", "VBTH", "VBCH", "AZ", "AZB", "CMPO", "VDD", "VSS"]
+    rows = stack(block, [analog, output, drivers], 1.5, 0.0, ports,
+                 [["tail", "sink", "mir", "VBTH", "VBCH", "cs"], None, None],
+                 reach=caps.points, last=["band_hold", "out", "gate", "hold", "VREFH", "VSS", "X"])
+    caps.y_top = rows[0].tap_y0 - 1.0
+    caps.draw(block, rows[0])
+
+    # met4 shield over X and the VSS track beside it
+    row = rows[0]
+    x_left, x_right = row.extent["X"]
+    y_x, y_vss = row.track["X"], row.track["VSS"]
+    block.rect(MET4, x_left, y_vss - 0.3, x_right, y_x + 0.45)
+    riser = [x for net, x in caps.points if net == "VSS"][-1]
+    block.box(VIA3, riser, y_vss, 0.2, 0.2)
+    block.rect(MET4, x_right, y_vss - 0.3, riser + 0.3, y_x + 0.45)
+    return block
+
+
+CELLS = {"col_cds": col_cds, "col_sbias": col_sbias, "col_cmp": col_cmp}
 
 
 def main(argv):
