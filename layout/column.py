@@ -142,7 +142,7 @@ def ptap(block, x0, y0, x1, y1):
 # source/drain regions sd[i] and sd[i + 1]. Every gate has its own contact
 # above the diffusion, and every terminal a met1 stub up to the met2 track of
 # its net in the channel over the row.
-SD = 0.75           # source/drain region, keeps stubs 0.16 um apart at a via
+STUB_PITCH = 0.45  # source/drain stub to gate stub, 0.16 um apart at a via
 PAD_GAP = 0.3       # diffusion to poly contact pad
 TRACK_PITCH = 0.56
 STUB = 0.26
@@ -160,7 +160,13 @@ class Strip:
         assert len(sd) == len(gates) + 1
         self.kind, self.w, self.l = kind, w, l
         self.gates, self.sd, self.gap = gates, sd, gap
-        self.length = len(gates) * l + len(sd) * SD
+        self.sd_length = max(0.45, 2 * STUB_PITCH - l)
+        self.length = len(gates) * l + len(sd) * self.sd_length
+
+
+def dummy(kind, w, l, rail, gap=0.6):
+    """A lone gate with every terminal on the rail, which LVS drops."""
+    return Strip(kind, w, l, [rail], [rail, rail], gap)
 
 
 def device(kind, w, l, d, g, s, nf=1, gap=0.6):
@@ -196,7 +202,7 @@ class Row:
             # source/drain contacts
             position = x0
             for index, net in enumerate(strip.sd):
-                centre = position + SD / 2
+                centre = position + strip.sd_length / 2
                 count = max(1, int((strip.w - 0.12 - 0.17) / 0.36 + 1e-6) + 1)
                 span = (count - 1) * 0.36
                 bottom = y0 + strip.w / 2 - span / 2
@@ -206,10 +212,11 @@ class Row:
                 for k in range(count):
                     block.box(MCON, centre, bottom + k * 0.36, 0.17, 0.17)
                 self.stubs.append((net, centre, bottom - 0.145))
-                position += SD
+                position += strip.sd_length
                 if index < len(strip.gates):
                     self._gate(strip, position, strip.gates[index])
                     position += strip.l
+            block.rect(NPC, x0 - 0.15, y1 + PAD_GAP - 0.1, x1 + 0.15, y1 + PAD_GAP + 0.43)
             self.groups.append((kind["well"], x0, x1, strip))
             x = x1 + strip.gap
         self.x_end = x
@@ -224,7 +231,6 @@ class Row:
         block.rect(POLY, x0, y0 - 0.13, x0 + strip.l, pad_y0)
         block.rect(POLY, centre - pad_w / 2, pad_y0, centre + pad_w / 2, pad_y0 + 0.33)
         block.box(LICON, centre, pad_y0 + 0.165, 0.17, 0.17)
-        block.rect(NPC, centre - pad_w / 2 - 0.1, pad_y0 - 0.1, centre + pad_w / 2 + 0.1, pad_y0 + 0.43)
         block.rect(LI, centre - 0.085, pad_y0, centre + 0.085, pad_y0 + 0.33)
         block.box(MCON, centre, pad_y0 + 0.165, 0.17, 0.17)
         self.stubs.append((net, centre, pad_y0 + 0.02))
@@ -261,7 +267,7 @@ class Row:
     def reach(self, net, x):
         self.reaches.append((net, x))
 
-    def channel(self, order=None, ports=(), last=()):
+    def channel(self, order=None, ports=(), last=(), short=()):
         """One met2 track per net above the row, stubs up to them."""
         block = self.block
         nets = []
@@ -282,7 +288,7 @@ class Row:
             self.track[net] = y
             left = min(xs) - 0.2
             right = max(xs) + 0.2
-            if net in ports:
+            if net in ports and net not in short:
                 left = min(left, self.x0 - 1.5)
             block.rect(MET2, left, y - STUB / 2, right, y + STUB / 2)
             self.extent[net] = (left, right)
@@ -462,7 +468,7 @@ def link(block, rows, net, x):
         block.box(MET2, x, y, 0.5, 0.4)
 
 
-def stack(block, strips_by_row, x0, y0, ports, orders, reach=None, last=()):
+def stack(block, strips_by_row, x0, y0, ports, orders, reach=None, last=(), short=()):
     """Rows of strips one over the other, each with its own channel; nets
     met in more than one channel are joined by met3 links left of x0."""
     nets_by_row = []
@@ -500,7 +506,7 @@ def stack(block, strips_by_row, x0, y0, ports, orders, reach=None, last=()):
                 row.reach(net, x)
         mine = [n for n in ports if n in nets_by_row[index] and n not in labelled]
         labelled.update(mine)
-        row.channel(order=orders[index], ports=mine, last=last if index == 0 else ())
+        row.channel(order=orders[index], ports=mine, last=last if index == 0 else (), short=short)
         rows.append(row)
         y = row.top + 1.6
     for net, x in link_x.items():
@@ -551,18 +557,20 @@ def col_cmp():
     block = Block("col_cmp")
 
     # pair ABBA between dummies, each of XM1 and XM2 as two fingers of 3 um
-    pair = Strip("nlvt", 3.0, 0.5,
-                 gates=["out", "X", "VREFH", "VREFH", "X", "out"],
-                 sd=["out", "out", "tail", "mir", "tail", "out", "out"])
-    mirror = Strip("plvt", 2.0, 2.0,
-                   gates=["mir", "mir", "mir", "out"],
-                   sd=["mir", "mir", "VDD", "out", "out"])
+    pair = [dummy("nlvt", 3.0, 0.5, "VSS", gap=0.3),
+            Strip("nlvt", 3.0, 0.5, gates=["X", "VREFH", "VREFH", "X"],
+                  sd=["out", "tail", "mir", "tail", "out"], gap=0.3),
+            dummy("nlvt", 3.0, 0.5, "VSS")]
+    mirror = [dummy("plvt", 2.0, 2.0, "VDD", gap=0.3),
+              Strip("plvt", 2.0, 2.0, gates=["mir", "mir"], sd=["mir", "VDD", "out"], gap=0.3),
+              dummy("plvt", 2.0, 2.0, "VDD")]
     analog = [
         device("nfet", 4.4, 2.0, "tail", "VBTH", "VSS", nf=2),
         device("nfet", 2.0, 2.0, "sink", "VBCH", "VSS"),
-        pair,
-        device("nlvt", 0.42, 0.35, "out", "az_gate", "X"),
-        device("nlvt", 10.0, 0.15, "out", "az_late", "band_hold", nf=4),
+        *pair,
+        device("nlvt", 0.42, 0.35, "out", "az_gate", "X", gap=1.4),
+        device("plvt", 0.42, 0.35, "out", "azb_gate", "X", gap=1.4),
+        device("nlvt", 10.0, 0.15, "band_hold", "az_late", "out", nf=4),
         device("nlvt", 0.42, 0.35, "gate", "az_gate", "cs"),
         device("nlvt", 0.42, 0.35, "hold", "az_gate", "out"),
         device("nlvt", 1.0, 1.0, "cs", "hold", "sink"),
@@ -571,8 +579,7 @@ def col_cmp():
     output = [
         device("nfet", 0.42, 1.0, "CMPO", "cs", "VSS"),
         device("nfet", 0.42, 0.15, "CMPO", "az_gate", "VSS", gap=1.4),
-        mirror,
-        device("plvt", 0.42, 0.35, "out", "azb_gate", "X"),
+        *mirror,
         device("plvt", 2.0, 1.0, "cs", "gate", "VDD"),
         device("pfet", 0.42, 0.35, "gate", "azb_gate", "cs"),
         device("pfet", 2.0, 0.35, "pn", "az_gate", "VDD"),
@@ -599,19 +606,18 @@ def col_cmp():
                    ("gate", "out", 5.0), ("hold", "VSS", 7.0)], 0.5, None)
     ports = ["X", "VREFH", "VBTH", "VBCH", "AZ", "AZB", "CMPO", "VDD", "VSS"]
     rows = stack(block, [analog, output, drivers], 1.5, 0.0, ports,
-                 [["tail", "sink", "mir", "VBTH", "VBCH", "cs"], None, None],
-                 reach=caps.points, last=["band_hold", "out", "gate", "hold", "VREFH", "VSS", "X"])
+                 [["X", "VSS", "VREFH", "tail", "sink", "mir", "VBTH", "VBCH", "cs"], None, None],
+                 reach=caps.points, short=["X"])
     caps.y_top = rows[0].tap_y0 - 1.0
     caps.draw(block, rows[0])
 
-    # met4 shield over X and the VSS track beside it
+    # met4 shield over X and the VSS track beside it, tied at a cap riser
     row = rows[0]
     x_left, x_right = row.extent["X"]
     y_x, y_vss = row.track["X"], row.track["VSS"]
-    block.rect(MET4, x_left, y_vss - 0.3, x_right, y_x + 0.45)
-    riser = [x for net, x in caps.points if net == "VSS"][-1]
+    riser = min((x for net, x in caps.points if net == "VSS"), key=lambda x: abs(x - x_right))
     block.box(VIA3, riser, y_vss, 0.2, 0.2)
-    block.rect(MET4, x_right, y_vss - 0.3, riser + 0.3, y_x + 0.45)
+    block.rect(MET4, min(x_left, riser - 0.3), y_x - 0.45, max(x_right, riser + 0.3), y_vss + 0.3)
     return block
 
 
