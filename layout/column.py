@@ -624,11 +624,40 @@ def col_cmp():
 CELLS = {"col_cds": col_cds, "col_sbias": col_sbias, "col_cmp": col_cmp}
 
 
+# ---------------------------------------------------------------------------
+# Column: the cells stacked in the 55 um pitch, for pictures only
+# ---------------------------------------------------------------------------
+COLUMN_ORDER = ["col_sbias", "col_cmp", "col_cds", "col_sink"]
+
+
+def column(blocks):
+    top = gdstk.Cell("column")
+    y = 0.0
+    for name in COLUMN_ORDER:
+        if name not in blocks:
+            continue
+        cell = blocks[name].cell
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        offset = (snap((PITCH - (x1 - x0)) / 2 - x0), snap(y - y0))
+        top.add(gdstk.Reference(cell, offset))
+        y += (y1 - y0) + 2.0
+    top.add(gdstk.rectangle((0, 0), (PITCH, y - 2.0), layer=235, datatype=4))
+    return top
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else "build/gds"
     os.makedirs(folder, exist_ok=True)
+    blocks = {}
     for name, draw in CELLS.items():
-        print(draw().save(folder))
+        blocks[name] = draw()
+        print(blocks[name].save(folder))
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = column(blocks)
+    library.add(top, *top.dependencies(True))
+    path = os.path.join(folder, "column.gds")
+    library.write_gds(path)
+    print(path)
 
 
 if __name__ == "__main__":
