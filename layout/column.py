@@ -621,7 +621,21 @@ def col_cmp():
     return block
 
 
-CELLS = {"col_cds": col_cds, "col_sbias": col_sbias, "col_cmp": col_cmp}
+# ---------------------------------------------------------------------------
+# col_sink: cascoded column sink with precharge pull-down
+# ---------------------------------------------------------------------------
+def col_sink():
+    block = Block("col_sink")
+    strips = [
+        device("nfet", 16.0, 4.0, "src_drain", "VBN", "VSS", nf=4, gap=1.0),
+        device("nhv", 8.0, 0.5, "COL", "VCAS", "src_drain", nf=4),
+        device("nhv", 8.0, 0.5, "COL", "PRE", "VSS", nf=2),
+    ]
+    row = Row(block, 2.0, 0.0).place(strips)
+    row.taps()
+    row.channel(order=["VSS", "src_drain", "VBN", "VCAS", "PRE", "COL"],
+                ports=["COL", "VBN", "VCAS", "PRE", "VSS"])
+    return block
 
 
 # ---------------------------------------------------------------------------
@@ -643,6 +657,9 @@ def column(blocks):
         y += (y1 - y0) + 2.0
     top.add(gdstk.rectangle((0, 0), (PITCH, y - 2.0), layer=235, datatype=4))
     return top
+
+
+CELLS = {"col_cds": col_cds, "col_sbias": col_sbias, "col_cmp": col_cmp, "col_sink": col_sink}
 
 
 def main(argv):
