@@ -606,7 +606,7 @@ def col_cmp():
                    ("gate", "out", 5.0), ("hold", "VSS", 7.0)], 0.5, None)
     ports = ["X", "VREFH", "VBTH", "VBCH", "AZ", "AZB", "CMPO", "VDD", "VSS"]
     rows = stack(block, [analog, output, drivers], 1.5, 0.0, ports,
-                 [["X", "VSS", "VREFH", "tail", "sink", "mir", "VBTH", "VBCH", "cs"], None, None],
+                 [["X", "VSS", "VREFH", "VBTH", "VBCH", "VDD", "tail", "mir", "sink", "cs"], None, None],
                  reach=caps.points, short=["X"])
     caps.y_top = rows[0].tap_y0 - 1.0
     caps.draw(block, rows[0])
