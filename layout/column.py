@@ -545,7 +545,7 @@ def col_sbias():
     holds = CapRow(caps, 0.5, row.tap_y0 - 1.0)
     for net, x in holds.points:
         row.reach(net, x)
-    row.channel(order=["VSS", "VBTH", "VBCH", "VREFH", "VB_TAIL", "VB_CS", "VREF"], ports=ports)
+    row.channel(order=["VBTH", "VBCH", "VREFH", "VSS", "VB_TAIL", "VB_CS", "VREF", "VDD"], ports=ports)
     holds.draw(block, row)
     return block
 
