@@ -277,7 +277,6 @@ class Row:
         if order:
             nets = [n for n in order if n in nets] + [n for n in nets if n not in order]
         nets = [n for n in nets if n not in last] + [n for n in last if n in nets]
-        top = max(y for _, _, y in self.stubs)
         base = self.y0 + max(s.w for _, _, _, s in self.groups) + PAD_GAP + 0.33 + 0.6
         self.track = {}
         self.extent = {}
