@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 import argparse
 import csv
+import math
 import re
 import sys
 import tomllib
@@ -11,7 +12,9 @@ from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^([A-Za-z_]\w*)=({NUMBER})$")
-ROW = re.compile(r"^row (\S+), (met|missed|not measured)(?: on the (\w+))?(?: \((stretch)\))?: (.*)$")
+MORE = re.compile(r" and (\d+) more$")
+PRINTED = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})((?:\s+\w+=\s*{NUMBER})*)\s*$")
+ROW = re.compile(r"^row (\S+), (met|missed|not measured)(?: on the (\w+))?: (.*)$")
 EXIT = re.compile(r"^signoff sim exit (\d+)$")
 
 
@@ -51,8 +54,23 @@ def load_rows(config, root):
 # ---------------------------------------------------------------------------
 # one run's log
 # ---------------------------------------------------------------------------
+def parse_printed(text):
+    """Every "name = number" line that a deck or its script printed; the last one counts."""
+    printed = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            printed[match.group(1)] = float(match.group(2))
+    return printed
+
+
 def parse_log(text, bench, corner):
-    """Figures and row verdicts of one signoff sim run at one corner."""
+    """Figures and row verdicts of one signoff sim run at one corner.
+
+    signoff shortens a long figure line to "... and N more"; the figures
+    shown come back with N, and the caller completes them from the run's own
+    log.
+    """
     figures = {}
     rows = {}
     status = None
@@ -67,7 +85,7 @@ def parse_log(text, bench, corner):
             continue
         match = ROW.match(line)
         if match:
-            name, verdict, netlist, stretch, detail = match.groups()
+            name, verdict, netlist, detail = match.groups()
             rows[name] = {"verdict": verdict, "netlist": netlist or "", "detail": detail}
             continue
         if line.startswith("row "):
@@ -80,14 +98,33 @@ def parse_log(text, bench, corner):
         raise RunError("the run did not finish (no exit status in its log)")
     if figure_line is None:
         raise RunError(f"no figure line for {bench} at {corner}")
+    more = 0
+    match = MORE.search(figure_line)
+    if match:
+        more = int(match.group(1))
+        figure_line = figure_line[:match.start()]
     for item in figure_line.split(", "):
         match = FIGURE.match(item.strip())
         if not match:
             raise RunError(f"gave no figures: {figure_line}")
         figures[match.group(1)] = float(match.group(2))
     if status != 0:
-        raise RunError(f"signoff sim exit {status}")
-    return figures, rows
+        unmet = [f"row {name} {row['verdict']}: {row['detail']}"
+                 for name, row in rows.items() if row["verdict"] != "met"]
+        raise RunError("; ".join([f"signoff sim exit {status}"] + unmet))
+    return figures, more, rows
+
+
+def complete(shown, more, printed):
+    """The full figure set: the run's printed lines, checked against what signoff showed."""
+    for name, value in shown.items():
+        if name not in printed:
+            raise RunError(f"{name} is shown but not printed in the run's log")
+        if not math.isclose(value, printed[name], rel_tol=1e-4, abs_tol=1e-30):
+            raise RunError(f"{name} is shown as {value} but printed as {printed[name]}")
+    if len(printed) != len(shown) + more:
+        raise RunError(f"{len(shown)} figures shown and {more} more, but {len(printed)} printed")
+    return dict(printed)
 
 
 # ---------------------------------------------------------------------------
@@ -125,10 +162,17 @@ def main(argv=None):
         if not corner or not bench or "/" in bench:
             raise SystemExit(f"collect.py: a run is CROSSING/BENCH, not {run}")
         log = results / corner / bench / "sim.log"
+        deck_logs = sorted((results / corner / bench / "run" / "spec" / bench / corner).glob("*.log"))
         try:
             if not log.is_file():
                 raise RunError("no log")
-            found, rows = parse_log(log.read_text(errors="replace"), bench, corner)
+            shown, more, rows = parse_log(log.read_text(errors="replace"), bench, corner)
+            if not deck_logs:
+                raise RunError("no deck log in the run folder")
+            printed = {}
+            for deck_log in deck_logs:
+                printed.update(parse_printed(deck_log.read_text(errors="replace")))
+            found = complete(shown, more, printed)
         except RunError as error:
             broken.append((corner, bench, str(error)))
             continue
@@ -147,7 +191,7 @@ def main(argv=None):
         writer = csv.writer(handle)
         writer.writerow(["crossing", "bench", "figure", "value"])
         for corner, bench, name, value in figures:
-            writer.writerow([corner, bench, name, f"{value:.6g}"])
+            writer.writerow([corner, bench, name, f"{value:.10g}"])
     with open(results / "rows.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["crossing", "row", "bench", "verdict", "judged", "detail"])

@@ -25,7 +25,8 @@ def read_case(name):
 class ParseLog(unittest.TestCase):
     def test_figures_and_rows(self):
         text = (CASES / "good" / "ss_lv_hot" / "sink" / "sim.log").read_text()
-        figures, rows = collect.parse_log(text, "sink", "ss_lv_hot")
+        figures, more, rows = collect.parse_log(text, "sink", "ss_lv_hot")
+        self.assertEqual(more, 0)
         self.assertEqual(figures["sink_ua"], 15.073)
         self.assertEqual(figures["pre_edge_s"], 1.9775e-08)
         self.assertEqual(figures["pre_far_mv"], 114.17)
@@ -33,13 +34,14 @@ class ParseLog(unittest.TestCase):
         self.assertEqual(rows["sink_current"]["verdict"], "met")
         self.assertEqual(rows["sink_current"]["netlist"], "schematic")
 
-    def test_negative_figure(self):
+    def test_shortened_line(self):
         text = (CASES / "good" / "ff_rc_high" / "bias" / "sim.log").read_text()
-        figures, _ = collect.parse_log(text, "bias", "ff_rc_high")
-        self.assertEqual(figures["line_row1_mv"], -19.7)
+        figures, more, _ = collect.parse_log(text, "bias", "ff_rc_high")
+        self.assertEqual(more, 2)
+        self.assertEqual(figures, {"max_ratio_error_pct": 6.25, "pgate_v": 1.2031})
 
     def test_missed_row(self):
-        _, rows = collect.parse_log(read_case("missed.log"), "sink", "ss_lv_hot")
+        _, _, rows = collect.parse_log(read_case("missed.log"), "sink", "ss_lv_hot")
         self.assertEqual(rows["sink_current"]["verdict"], "missed")
 
     def test_ngspice_error_fails(self):
@@ -65,6 +67,47 @@ class ParseLog(unittest.TestCase):
     def test_empty_log_fails(self):
         with self.assertRaises(collect.RunError):
             collect.parse_log("", "sink", "ss_lv_hot")
+
+    def test_unmeasured_row_is_named(self):
+        with self.assertRaisesRegex(collect.RunError, "exit 1; row hold_droop not measured"):
+            collect.parse_log(read_case("droop_unmeasured.log"), "droop", "ss_hv_cold")
+
+
+class Printed(unittest.TestCase):
+    SHOWN = {"max_ratio_error_pct": 6.25, "pgate_v": 1.2031}
+
+    def deck_log(self):
+        return (CASES / "good" / "ff_rc_high" / "bias" / "run" / "spec" / "bias"
+                / "ff_rc_high" / "run.log").read_text()
+
+    def test_printed_lines(self):
+        text = (CASES / "good" / "ss_lv_hot" / "sink" / "run" / "spec" / "sink"
+                / "ss_lv_hot" / "run.log").read_text()
+        printed = collect.parse_printed(text)
+        self.assertEqual(printed["pre_edge_s"], 1.9775e-08)
+        self.assertEqual(printed["sink_ua"], 15.07314)
+        self.assertNotIn("TEMP", printed)
+        self.assertEqual(len(printed), 5)
+
+    def test_last_print_counts(self):
+        printed = collect.parse_printed("margin = 1.0\nmargin = 0.0\n")
+        self.assertEqual(printed["margin"], 0.0)
+
+    def test_completes_shortened_line(self):
+        found = collect.complete(self.SHOWN, 2, collect.parse_printed(self.deck_log()))
+        self.assertEqual(found["line_row1_mv"], -19.7)
+        self.assertEqual(found["held_row3_mv"], 0.49)
+        self.assertEqual(len(found), 4)
+
+    def test_shown_value_that_differs_fails(self):
+        printed = collect.parse_printed(read_case("shown_differs.log"))
+        with self.assertRaisesRegex(collect.RunError, "pgate_v is shown as"):
+            collect.complete(self.SHOWN, 2, printed)
+
+    def test_missing_figure_fails(self):
+        printed = collect.parse_printed(read_case("one_short.log"))
+        with self.assertRaisesRegex(collect.RunError, "2 more, but 3 printed"):
+            collect.complete(self.SHOWN, 2, printed)
 
 
 class Judge(unittest.TestCase):
@@ -121,8 +164,15 @@ class Main(unittest.TestCase):
         with open(self.results / "figures.csv") as handle:
             rows = list(csv.DictReader(handle))
         values = {(row["crossing"], row["figure"]): float(row["value"]) for row in rows}
-        self.assertEqual(values[("ss_lv_hot", "sink_ua")], 15.073)
         self.assertEqual(values[("ff_rc_high", "pgate_v")], 1.2031)
+        self.assertEqual(values[("ff_rc_high", "held_row3_mv")], 0.49)
+        self.assertEqual(values[("ss_lv_hot", "sink_ua")], 15.07314)
+
+    def test_missing_deck_log_fails(self):
+        shutil.rmtree(self.results / "ss_lv_hot" / "sink" / "run")
+        status, output = self.run_main(["ss_lv_hot/sink"])
+        self.assertEqual(status, 1)
+        self.assertIn("no deck log", output)
 
     def test_missing_run_fails(self):
         status, output = self.run_main(["ss_lv_hot/sink", "ss_lv_hot/droop"])
@@ -130,7 +180,9 @@ class Main(unittest.TestCase):
         self.assertIn("RUN FAILED: droop at ss_lv_hot: no log", output)
 
     def test_missed_row_fails(self):
-        shutil.copy(CASES / "missed.log", self.results / "ss_lv_hot" / "sink" / "sim.log")
+        folder = self.results / "ss_lv_hot" / "sink"
+        shutil.copy(CASES / "missed.log", folder / "sim.log")
+        shutil.copy(CASES / "missed_run.log", folder / "run" / "spec" / "sink" / "ss_lv_hot" / "run.log")
         status, output = self.run_main(["ss_lv_hot/sink"])
         self.assertEqual(status, 1)
         self.assertIn("ROW MISSED: sink_current at ss_lv_hot", output)
