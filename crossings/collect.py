@@ -108,10 +108,9 @@ def parse_log(text, bench, corner):
         if not match:
             raise RunError(f"gave no figures: {figure_line}")
         figures[match.group(1)] = float(match.group(2))
-    if status != 0:
-        unmet = [f"row {name} {row['verdict']}: {row['detail']}"
-                 for name, row in rows.items() if row["verdict"] != "met"]
-        raise RunError("; ".join([f"signoff sim exit {status}"] + unmet))
+    # signoff sim exits 1 when a row is not met; the rows carry that verdict.
+    if status != 0 and all(row["verdict"] == "met" for row in rows.values()):
+        raise RunError(f"signoff sim exit {status} with every row met")
     return figures, more, rows
 
 

@@ -68,9 +68,13 @@ class ParseLog(unittest.TestCase):
         with self.assertRaises(collect.RunError):
             collect.parse_log("", "sink", "ss_lv_hot")
 
-    def test_unmeasured_row_is_named(self):
-        with self.assertRaisesRegex(collect.RunError, "exit 1; row hold_droop not measured"):
-            collect.parse_log(read_case("droop_unmeasured.log"), "droop", "ss_hv_cold")
+    def test_unmeasured_row_is_kept(self):
+        _, _, rows = collect.parse_log(read_case("droop_unmeasured.log"), "droop", "ss_hv_cold")
+        self.assertEqual(rows["hold_droop"]["verdict"], "not measured")
+
+    def test_failed_exit_with_every_row_met_fails(self):
+        with self.assertRaisesRegex(collect.RunError, "exit 1 with every row met"):
+            collect.parse_log(read_case("exit_all_met.log"), "sink", "ss_lv_hot")
 
 
 class Printed(unittest.TestCase):
