@@ -132,9 +132,10 @@ transistors.
 each run in its own folder build/crossings/CROSSING/BENCH, at most ``CROSSING_JOBS`` (3) at once
 and one ngspice process a run. crossings/collect.py then reads each run's log and writes
 figures.csv (every figure a deck printed), rows.csv (the verdict of every row at every crossing)
-and broken.csv into build/crossings. A run that did not finish, printed no figures, or left a row
-unmeasured is listed as failed. The target exits non-zero when any run failed or any row was not
-met. Rows that the configuration holds at typical alone (bias_ratio, row_tt) are printed but not
+and broken.csv (the runs that failed) into build/crossings. A run that did not finish, printed no
+figures, or printed figures that its deck log does not hold is listed as failed, and a row that
+signoff left unmeasured counts as not met. The target exits non-zero when any run failed or any
+row was not met. Rows that the configuration holds at typical alone (bias_ratio, row_tt) are printed but not
 judged at a crossing. Both variables can be narrowed on the command line, for example
 ``make crossings CROSSINGS=ss_lv_hot CROSSING_BENCHES=row``.
 
@@ -168,8 +169,9 @@ machine while it was shared with other jobs.
    * - servo_stb
      - 3
 
-The ten block benches at the ten crossings took 21.7 minutes one run at a time. The row bench
-takes far longer (section 6).
+The ten block benches at the ten crossings took 21.7 minutes one run at a time. One row bench
+run took 33.6 minutes at ss_lv_hot on one core of the shared machine, so the row bench at all ten
+crossings takes about two hours at three runs at once.
 
 3. Bias servo stability
 =======================
@@ -276,9 +278,9 @@ The limit is 1.5 mV and the budget 0.83 mV, so the offset moves little between t
 The ten block benches (sink, bias, iref, trim_dac, droop, cmp_tran, cmp_stb, ramp_stb, ramp_tran
 and servo_stb) were run at the ten crossings by ``make crossings`` with
 ``CROSSING_BENCHES`` set to them and one run at a time, on a clean clone of commit 5e59bf5. Every
-figure below is from the schematic. Every bench ran at every crossing, and every row that could
-be judged was met. The hold_droop row was left unmeasured at ss_hv_cold and ff_hv_cold (section
-5.3).
+figure below is from the schematic. Every bench ran at every crossing and printed its figures,
+and every row that signoff judged was met. The hold_droop row was left unmeasured at ss_hv_cold
+and ff_hv_cold (section 5.3).
 
 5.1 Slow crossings
 ------------------
@@ -510,14 +512,88 @@ signoff left the row hold_droop unmeasured there, because a figure that far belo
 0.05 mV looks as if it lacked its unit's prefix, and the run exited with status 1. The held VREFH
 does droop that little at a cold crossing with the high supply, so the droop bench's entry in
 signoff/reaslope.toml needs ``as_printed = ["vrefh_droop_mv"]`` before the row can be judged
-there. Until then these two runs count as failed in ``make crossings``.
+there. Until then ``make crossings`` counts the row as not met at these two crossings.
 
 6. Row bench at ss, 85 C, 1.62 V
 ================================
 
-The row bench runs the eight-column bank through two rows from power-up. Its run at ss_lv_hot
-(ss, 1.62 V, 85 C, res and cap high, VPIX 2.97 V), the crossing of finding D6, has not finished
-at this commit.
+The row bench runs the eight-column bank through two rows from power-up at trim code 16. It was
+run once at ss_lv_hot (ss, 1.62 V, 85 C, res and cap high, VPIX 2.97 V), the crossing of finding
+D6, by ``make crossings CROSSINGS=ss_lv_hot CROSSING_BENCHES=row`` on a clean clone of commit
+5e59bf5. Three rows are missed there. The following table gives the rows, from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20 20
+
+   * - Row
+     - Figure
+     - Limit
+     - Value
+   * - row_function
+     - row.columns_converted
+     - >= 8
+     - 6 (missed)
+   * - startup
+     - row.first_row_columns_converted
+     - >= 8
+     - 4 (missed)
+   * - dark_code
+     - row.dark_code
+     - 1 to 7
+     - 15 (missed)
+   * - row_tt
+     - row.max_code_error_lsb
+     - <= 20 at tt
+     - 79.84 (not judged here)
+
+The following table gives each column's input at the pin and its code in both rows, from the same
+run. The codes are untrimmed, and the slope at this capacitor corner is about 10 % below nominal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Column
+     - Input, row 2 (mV)
+     - Code, row 1
+     - Code, row 2
+   * - 0
+     - 1.78
+     - 22
+     - 15
+   * - 1
+     - 13.42
+     - 35
+     - 28
+   * - 2
+     - 48.23
+     - 73
+     - 65
+   * - 3
+     - 74.22
+     - 102
+     - 94
+   * - 4
+     - 216.8
+     - 262
+     - 252
+   * - 5
+     - 356.1
+     - 416
+     - 406
+   * - 6
+     - 458.3
+     - 530
+     - 519
+   * - 7
+     - 558.4
+     - 641
+     - 629
+
+The figures equal those of finding D6 (6 of 8 columns, 4 of 8 in the first row, a dark code of
+15 and of 22 in the first row). The three rows stay missed at this crossing until the fix of D6
+lands.
 
 7. Not yet run
 ==============

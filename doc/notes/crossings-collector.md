@@ -19,18 +19,20 @@ Since commit 3b725e5 the collector takes a run's figures from the "name = number
 deck's own log under the run folder, and accepts them only if every figure on signoff's line is
 among them with the same value and their count is the shown count plus N. A run without a deck
 log fails. tests/test_crossings.py covers a shortened line, a shown value that differs from the
-log and a log one figure short. The following table gives the collector's count on the same run
-folders before and after.
+log and a log one figure short. signoff sim also ends with status 1 when a row is not met, so
+since commit ad8fce8 such a run keeps its rows, and only a non-zero status with every row met fails
+the run. The following table gives the collector's count on the same run folders at each commit.
 
 | Collector at | Runs | Failed | Rows judged | Rows not met |
 |--------------|------|--------|-------------|--------------|
 | 5e59bf5      | 100  | 22     | 108         | 0            |
 | 3b725e5      | 100  | 2      | 128         | 0            |
+| ad8fce8      | 100  | 0      | 130         | 2            |
 
 ## 4. Still open
 
-The two runs that still fail are the droop bench at ss_hv_cold and ff_hv_cold. It printed
-vrefh_droop_mv = 0.0013 and 0.0004, and signoff leaves the hold_droop row unmeasured (exit
-status 1) because a figure that far below its lone limit of 0.05 mV looks as if it lacked its
-unit's prefix. The value is a real droop in mV, so the droop bench's entry in
+The two rows not met are hold_droop at ss_hv_cold and ff_hv_cold. The droop bench printed
+vrefh_droop_mv = 0.0013 and 0.0004 there, and signoff leaves the row unmeasured (exit status 1)
+because a figure that far below its lone limit of 0.05 mV looks as if it lacked its unit's
+prefix. The value is a real droop in mV, so the droop bench's entry in
 signoff/reaslope.toml needs `as_printed = ["vrefh_droop_mv"]`.
