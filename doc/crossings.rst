@@ -2,9 +2,9 @@
 .. crossings.rst: corners, crossings and their figures
 .. ---------------------------------------------------------------------------
 
-=============================
+==============================
 reaslope corners and crossings
-=============================
+==============================
 
 1. Operating range
 ==================
@@ -235,6 +235,12 @@ three loops open at once as in iref_stb.sp, was run once by hand at the three co
 kept. It gave 88.8 to 88.9 deg (VB_TAIL), 88.6 to
 88.8 deg (VB_CS) and 86.3 to 87.0 deg (VREF), so the difference comes from the break and not
 from the loads.
+
+The same loading makes the VB_TAIL loop sensitive to capacitance on the servo gate. With 0.5 pF
+added from the gate to ground in a copy of servo_stb.sp, run once by hand at tt and not kept, the
+VB_TAIL margin fell from 72.2 to 28.0 deg and its unity-gain frequency from 10.2 to 5.0 MHz,
+while the other two loops moved by less than 0.5 deg. The servo gate and its lead must therefore
+be drawn short, and the row is to be run again on the extracted bias_gen.
 
 4. Fixed-pattern offset at the extreme corners
 ==============================================
