@@ -226,15 +226,14 @@ three sign-off corners, run on a clean clone of commit 5e59bf5, from the schemat
      - 82.3
      - 3.48
 
-The VB_TAIL loop has the least margin because its servo device (W=4 L=2) has the largest gate,
-which loads the source of the replica follower. Note that the servo margins printed by
+The VB_TAIL loop has the least margin. Its servo device (W=4 L=2) has the largest gate of the
+three, and that gate loads the source of the replica follower. Note that the servo margins printed by
 benches/iref_stb.sp read higher (88.7, 88.5 and 84.2 deg at tt). That bench opens the loops with
 a large inductor and injects at the servo gate, so the follower's source is no longer loaded by
 the gate and the lead. The same inductor break placed in servo_stb.sp, with its loads and with the
 three loops open at once as in iref_stb.sp, was run once by hand at the three corners and not
-kept. It gave 88.8 to 88.9 deg (VB_TAIL), 88.6 to
-88.8 deg (VB_CS) and 86.3 to 87.0 deg (VREF), so the difference comes from the break and not
-from the loads.
+kept. It gave 88.8 to 88.9 deg (VB_TAIL), 88.6 to 88.8 deg (VB_CS) and 86.3 to 87.0 deg
+(VREF), so the difference comes from the break and not from the loads.
 
 The same loading makes the VB_TAIL loop sensitive to capacitance on the servo gate. With 0.5 pF
 added from the gate to ground in a copy of servo_stb.sp, run once by hand at tt and not kept, the
@@ -252,8 +251,8 @@ sigma of each. One sample takes about 6 s on one core at slow_cold, and the targ
 minutes on two cores.
 
 The following table gives the figures of ``make fpn-corners`` on a clean clone of commit
-259ec84, from the schematic. The tt figure is that of the sign-off run of commit fa56a8f, given in
-the README.
+259ec84, from the schematic. The tt figure comes from ``signoff sim signoff/reaslope.toml fpn
+--corner tt --samples 30`` on the same clone.
 
 .. list-table::
    :header-rows: 1
@@ -264,9 +263,9 @@ the README.
      - Range of samples (mV)
      - Run
    * - tt
-     - 0.151
-     -
-     - sign-off, fa56a8f
+     - 0.137
+     - -0.236 to 0.294
+     - signoff sim, 259ec84
    * - slow_cold
      - 0.139
      - -0.246 to 0.272
@@ -276,7 +275,8 @@ the README.
      - -0.236 to 0.345
      - make fpn-corners, 259ec84
 
-The limit is 1.5 mV and the budget 0.83 mV, so the offset moves little between the corners.
+The sigma at the extreme corners lies within 0.008 mV of the tt figure, against a limit of
+1.5 mV.
 
 5. Block benches at the crossings
 =================================
