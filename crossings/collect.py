@@ -143,6 +143,22 @@ def judge(verdicts, specs):
     return failed
 
 
+def wide_table(figures):
+    """One line a bench figure, one column a crossing, in run order."""
+    corners = []
+    cells = {}
+    for corner, bench, name, value in figures:
+        if corner not in corners:
+            corners.append(corner)
+        cells.setdefault(f"{bench}.{name}", {})[corner] = value
+    lines = ["| Figure | " + " | ".join(corners) + " |",
+             "|---|" + "---|" * len(corners)]
+    for key, values in cells.items():
+        row = [f"{values[corner]:.5g}" if corner in values else "" for corner in corners]
+        lines.append(f"| {key} | " + " | ".join(row) + " |")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="collect the crossing runs")
     parser.add_argument("--config", required=True)
@@ -197,6 +213,7 @@ def main(argv=None):
         for (corner, name), row in sorted(verdicts.items()):
             writer.writerow([corner, name, row["bench"], row["verdict"],
                              "yes" if row["judged"] else "no", row["detail"]])
+    (results / "figures.md").write_text(wide_table(figures))
     with open(results / "broken.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["crossing", "bench", "reason"])

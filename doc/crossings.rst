@@ -131,8 +131,9 @@ transistors.
 ``make crossings`` runs every bench of ``CROSSING_BENCHES`` at every corner of ``CROSSINGS``,
 each run in its own folder build/crossings/CROSSING/BENCH, at most ``CROSSING_JOBS`` (3) at once
 and one ngspice process a run. crossings/collect.py then reads each run's log and writes
-figures.csv (every figure a deck printed), rows.csv (the verdict of every row at every crossing)
-and broken.csv (the runs that failed) into build/crossings. A run that did not finish, printed no
+figures.csv (every figure a deck printed), figures.md (the same, one column a crossing), rows.csv
+(the verdict of every row at every crossing) and broken.csv (the runs that failed) into
+build/crossings. A run that did not finish, printed no
 figures, or printed figures that its deck log does not hold is listed as failed, and a row that
 signoff left unmeasured counts as not met. The target exits non-zero when any run failed or any
 row was not met. Rows that the configuration holds at typical alone (bias_ratio, row_tt) are printed but not

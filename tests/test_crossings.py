@@ -145,6 +145,19 @@ class Judge(unittest.TestCase):
             collect.load_rows(CASES / "absent.toml", ROOT)
 
 
+class WideTable(unittest.TestCase):
+    def test_cells_and_gaps(self):
+        figures = [
+            ("ss_lv_hot", "sink", "sink_ua", 15.07314),
+            ("ff_rc_high", "sink", "sink_ua", 15.23428),
+            ("ff_rc_high", "bias", "pgate_v", 1.502448),
+        ]
+        lines = collect.wide_table(figures).splitlines()
+        self.assertEqual(lines[0], "| Figure | ss_lv_hot | ff_rc_high |")
+        self.assertEqual(lines[2], "| sink.sink_ua | 15.073 | 15.234 |")
+        self.assertEqual(lines[3], "| bias.pgate_v |  | 1.5024 |")
+
+
 class Main(unittest.TestCase):
     def setUp(self):
         self.cwd = os.getcwd()
