@@ -3,8 +3,8 @@
 * ---------------------------------------------------------------------------
 .subckt bank8 COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7
 + CMPO0 CMPO1 CMPO2 CMPO3 CMPO4 CMPO5 CMPO6 CMPO7
-+ PRE AZ AZB SMP SMPB PED RRST RRSTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ IREF RAMP_FAR AVDD AVSS
++ PRE SNK AZ AZB SMP SMPB PED RRST RRSTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ IREF RAMP_FAR AVDD AVSS SVSS
 
 * shared blocks, at the supply pins
 Xbias IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBN VCAS VB_TAIL VB_CS VREF VRS VRS_AZ VB_OP IRAMP AVDD AVSS bias_gen
@@ -16,6 +16,7 @@ Xdecap AVDD AVSS sky130_fd_pr__cap_mim_m3_1 W=500 L=500 mult=2 m=2
 * rails, 2 ohm end to end (wire estimate)
 Rvdd_rail AVDD VDD_FAR 2
 Rvss_rail AVSS VSS_FAR 2
+Rsvss_rail SVSS SVSS_FAR 2
 
 * ramp and bias nets across the bank, 14 mm of 1 um metal 3 (wire estimate)
 Rramp_1 RAMP ramp_1 175
@@ -37,9 +38,10 @@ Cbias_tail   VB_TAIL_FAR AVSS 2p
 Cbias_cs     VB_CS_FAR   AVSS 2p
 Cbias_vref   VREF_FAR    AVSS 2p
 
-* sink gates of the 248 columns not simulated
-Cgate_vbn    VBN_FAR     AVSS 95p
-Cgate_vcas   VCAS_FAR    AVSS 4.5p
+* Sinks of the 248 columns not simulated, with their held gates on VBN
+* while SNK is high. Their lines sit at SVSS, so they draw no current and
+* their gates take the larger triode charge.
+Xsink_idle   SVSS_FAR VBN_FAR VCAS_FAR PRE SNK VDD_FAR SVSS_FAR col_sink mult=248
 
 * Ramp load of the 248 columns not simulated: Cr in series with the rest
 * of X (Cs and the comparator input), since X floats from AZ off onwards.
@@ -49,24 +51,26 @@ Xcs_idle   x_idle AVSS   sky130_fd_pr__cap_mim_m3_1 W=155 L=155 mult=1 m=1
 Cgate_idle x_idle AVSS   12.4p
 Rx_idle    x_idle AVSS   1g
 
-* Control lines: 14 mm of wire and the local driver inputs of 248 columns
-Cline_pre  PRE  AVSS 7.5p
+* Control lines: 14 mm of wire and the local driver inputs of 248 columns.
+* PRE and SNK reach the idle sinks' own gates, so they carry the wire alone.
+Cline_pre  PRE  AVSS 2.8p
 Cline_az   AZ   AVSS 3.4p
 Cline_azb  AZB  AVSS 3.4p
 Cline_smp  SMP  AVSS 2.8p
 Cline_smpb SMPB AVSS 2.8p
+Cline_snk  SNK  AVSS 2.8p
 
 * Sampled-bias switches, drivers and hold caps of the 248 columns not
 * simulated, which load the bias nets while SMP is high
 Xsbias_idle VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB vbth_idle vbch_idle vrefh_idle VDD_FAR VSS_FAR col_sbias mult=248
 
 * eight columns at the far end
-Xcol0 COL0 RAMP_FAR VBN_FAR VCAS_FAR PRE VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB AZ AZB CMPO0 VDD_FAR VSS_FAR column
-Xcol1 COL1 RAMP_FAR VBN_FAR VCAS_FAR PRE VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB AZ AZB CMPO1 VDD_FAR VSS_FAR column
-Xcol2 COL2 RAMP_FAR VBN_FAR VCAS_FAR PRE VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB AZ AZB CMPO2 VDD_FAR VSS_FAR column
-Xcol3 COL3 RAMP_FAR VBN_FAR VCAS_FAR PRE VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB AZ AZB CMPO3 VDD_FAR VSS_FAR column
-Xcol4 COL4 RAMP_FAR VBN_FAR VCAS_FAR PRE VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB AZ AZB CMPO4 VDD_FAR VSS_FAR column
-Xcol5 COL5 RAMP_FAR VBN_FAR VCAS_FAR PRE VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB AZ AZB CMPO5 VDD_FAR VSS_FAR column
-Xcol6 COL6 RAMP_FAR VBN_FAR VCAS_FAR PRE VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB AZ AZB CMPO6 VDD_FAR VSS_FAR column
-Xcol7 COL7 RAMP_FAR VBN_FAR VCAS_FAR PRE VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB AZ AZB CMPO7 VDD_FAR VSS_FAR column
+Xcol0 COL0 RAMP_FAR VBN_FAR VCAS_FAR PRE SNK VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB AZ AZB CMPO0 VDD_FAR VSS_FAR SVSS_FAR column
+Xcol1 COL1 RAMP_FAR VBN_FAR VCAS_FAR PRE SNK VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB AZ AZB CMPO1 VDD_FAR VSS_FAR SVSS_FAR column
+Xcol2 COL2 RAMP_FAR VBN_FAR VCAS_FAR PRE SNK VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB AZ AZB CMPO2 VDD_FAR VSS_FAR SVSS_FAR column
+Xcol3 COL3 RAMP_FAR VBN_FAR VCAS_FAR PRE SNK VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB AZ AZB CMPO3 VDD_FAR VSS_FAR SVSS_FAR column
+Xcol4 COL4 RAMP_FAR VBN_FAR VCAS_FAR PRE SNK VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB AZ AZB CMPO4 VDD_FAR VSS_FAR SVSS_FAR column
+Xcol5 COL5 RAMP_FAR VBN_FAR VCAS_FAR PRE SNK VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB AZ AZB CMPO5 VDD_FAR VSS_FAR SVSS_FAR column
+Xcol6 COL6 RAMP_FAR VBN_FAR VCAS_FAR PRE SNK VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB AZ AZB CMPO6 VDD_FAR VSS_FAR SVSS_FAR column
+Xcol7 COL7 RAMP_FAR VBN_FAR VCAS_FAR PRE SNK VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB AZ AZB CMPO7 VDD_FAR VSS_FAR SVSS_FAR column
 .ends bank8

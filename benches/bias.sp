@@ -25,6 +25,7 @@ Cpin    iref 0 5p
 * trim code 16 from tie cells
 Xtie_hi 0 0 vlog vlog trim4   tie_lo_unused sky130_fd_sc_hd__conb_1
 Xtie_lo 0 0 vlog vlog tie_hi_unused trim_lo sky130_fd_sc_hd__conb_1
+Xtie_snk 0 0 vlog vlog snk tie_lo_snk sky130_fd_sc_hd__conb_1
 
 Xbias iref trim4 trim_lo trim_lo trim_lo trim_lo vbn vcas vb_tail vb_cs vref vrs vrs_az vb_op iramp vdd 0 bias_gen
 
@@ -47,7 +48,7 @@ Cw_vref vref_far 0 2p
 * the sampled biases of 256 columns. PRE and SMP come from the bank's line
 * drivers; SMP is high from 0.3 us to 3.05 us of each 10.8 us row.
 Vcolumns col_bank 0 1.0
-Xsinks   col_bank vbn_far vcas_far pre 0 col_sink mult=256
+Xsinks   col_bank vbn_far vcas_far pre snk vlog 0 col_sink mult=256
 Xsbias   tail_far cs_far vref_far smp smpb vbth vbch vrefh vdd_col 0 col_sbias mult=256
 Vsmp_l   smp_l  0 pulse(0 {vdd} 0.3u 1n 1n 2.75u 10.8u)
 Vsmpb_l  smpb_l 0 pulse({vdd} 0 0.3u 1n 1n 2.75u 10.8u)

@@ -39,6 +39,7 @@ rref  vref0 vref 1k
 .param t48  = {tstart+48*tcount}
 .param t488 = {tstart+488*tcount}
 .param t504 = {tstart+504*tcount}
+.param t505 = {tstart+505*tcount}
 .param t512 = {tstart+512*tcount}
 vsmp_l  smp_l  0 pwl(0 {vdd} 0.7u {vdd} {0.7u+tedge} 0 {t48} 0 {t48+tedge} {vdd} {t488} {vdd} {t488+tedge} 0)
 vsmpb_l smpb_l 0 pwl(0 0 0.7u 0 {0.7u+tedge} {vdd} {t48} {vdd} {t48+tedge} 0 {t488} 0 {t488+tedge} {vdd})
@@ -59,9 +60,9 @@ Xline far col_chip column_line
 Xbump col_chip col bump
 
 * ---------------------------------------------------------------------------
-* ramp: VRS_AZ, pedestal at count 512, 160 mV/us from count 680
+* ramp: VRS_AZ, pedestal at count 505, 160 mV/us from count 680
 * ---------------------------------------------------------------------------
-vramp ramp0 0 pwl(0 {vrs_az} {t512} {vrs_az} {t512+tedge} {vrs}
+vramp ramp0 0 pwl(0 {vrs_az} {t505} {vrs_az} {t505+tedge} {vrs}
 +                 {trrst} {vrs} {trrst+(vrs-0.15)/slope} 0.15 12u 0.15)
 rramp ramp0 ramp 1k
 

@@ -39,6 +39,7 @@ rref  vref0 vref 1k
 .param t48  = {tstart+48*tcount}
 .param t488 = {tstart+488*tcount}
 .param t504 = {tstart+504*tcount}
+.param t505 = {tstart+505*tcount}
 .param t512 = {tstart+512*tcount}
 vsmp_l  smp_l  0 pwl(0 {vdd} 0.7u {vdd} {0.7u+tedge} 0 {t48} 0 {t48+tedge} {vdd} {t488} {vdd} {t488+tedge} 0)
 vsmpb_l smpb_l 0 pwl(0 0 0.7u 0 {0.7u+tedge} {vdd} {t48} {vdd} {t48+tedge} 0 {t488} 0 {t488+tedge} {vdd})
@@ -50,10 +51,10 @@ Xdaz    az_l   0 0 vlog vlog az   sky130_fd_sc_hd__buf_2
 Xdazb   azb_l  0 0 vlog vlog azb  sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------------------
-* ramp: VRS_AZ, pedestal at count 512, 160 mV/us from count 680
+* ramp: VRS_AZ, pedestal at count 505, 160 mV/us from count 680
 * ---------------------------------------------------------------------------
 * One bench source for both columns, through 1 kohm and the 14 mm ramp wire
-vramp ramp0 0 pwl(0 {vrs_az} {t512} {vrs_az} {t512+tedge} {vrs}
+vramp ramp0 0 pwl(0 {vrs_az} {t505} {vrs_az} {t505+tedge} {vrs}
 +                 {trrst} {vrs} {trrst+(vrs-0.15)/slope} 0.15 8u 0.15)
 rramp ramp0 ramp_far 1k
 rwire ramp_far ramp 700

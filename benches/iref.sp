@@ -54,7 +54,7 @@ Cw_tail  tail_far 0 2p
 Cw_cs    cs_far   0 2p
 Cw_vref  vref_far 0 2p
 Vcolumns col_bank 0 1.0
-Xsinks   col_bank vbn_far vcas_far trim_lo_su 0 col_sink mult=256
+Xsinks   col_bank vbn_far vcas_far trim_lo_su trim4_su vlog_su 0 col_sink mult=256
 Xsbias   tail_far cs_far vref_far smp smpb vbth vbch vrefh vdd_su 0 col_sbias mult=256
 Xdrv_smp  vlog_su 0 0 vlog_su vlog_su smp  sky130_fd_sc_hd__buf_8
 Xdrv_smpb 0       0 0 vlog_su vlog_su smpb sky130_fd_sc_hd__buf_8

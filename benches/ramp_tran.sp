@@ -8,7 +8,7 @@ ramp_tran: ramp generator over one row from the bias block
 .include lib/ramp_bias.spice
 
 .param tcount = 6.25n
-.param tped   = {512*tcount}
+.param tped   = {505*tcount}
 .param trrst  = {680*tcount}
 .param tstop  = {1728*tcount + 50n}
 .csparam tstop     = {tstop}

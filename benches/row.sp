@@ -28,7 +28,7 @@ row: eight columns over two rows from power-up
 * ---------------------------------------------------------------------------
 Xsupply avdd dvdd vpix iref clk_a por_a row_supplies
 Xlogic  clk_a por_a cmpo0 cmpo1 cmpo2 cmpo3 cmpo4 cmpo5 cmpo6 cmpo7
-+       dvdd pre az_line azb_line smp_line smpb_line ped_line rrst_line rrstb_line
++       dvdd pre snk_line az_line azb_line smp_line smpb_line ped_line rrst_line rrstb_line
 +       sel_drive rst_drive photo row_control
 Xtie_hi 0 0 dvdd dvdd trim4 tie_lo_unused sky130_fd_sc_hd__conb_1
 Xtie_lo 0 0 dvdd dvdd tie_hi_unused trim_lo sky130_fd_sc_hd__conb_1
@@ -71,8 +71,8 @@ Xbump7 chip7 col7 bump
 * ---------------------------------------------------------------------------
 Xbank col0 col1 col2 col3 col4 col5 col6 col7
 +     cmpo0 cmpo1 cmpo2 cmpo3 cmpo4 cmpo5 cmpo6 cmpo7
-+     pre az_line azb_line smp_line smpb_line ped_line rrst_line rrstb_line
-+     trim4 trim_lo trim_lo trim_lo trim_lo iref ramp_far avdd 0 bank8
++     pre snk_line az_line azb_line smp_line smpb_line ped_line rrst_line rrstb_line
++     trim4 trim_lo trim_lo trim_lo trim_lo iref ramp_far avdd 0 0 bank8
 
 .control
 set num_threads=1

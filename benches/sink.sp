@@ -22,6 +22,9 @@ Cpin   iref 0 5p
 Xtie_hi 0 0 vlog vlog trim4 tie_lo_unused sky130_fd_sc_hd__conb_1
 Xtie_lo 0 0 vlog vlog tie_hi_unused pre_off sky130_fd_sc_hd__conb_1
 
+* sink gates sampled throughout
+Xtie_snk 0 0 vlog vlog snk tie_lo_snk sky130_fd_sc_hd__conb_1
+
 * ramp generator virtual ground
 Vvground iramp 0 1.2
 
@@ -32,13 +35,13 @@ Xbias  iref trim4 pre_off pre_off pre_off pre_off vbn vcas vb_tail vb_cs vref vr
 * ---------------------------------------------------------------------------
 * compliance: COL forced at the bottom of the slow_cold window
 Vforce col_dc 0 0.35
-Xdc    col_dc vbn vcas pre_off 0 col_sink
+Xdc    col_dc vbn vcas pre_off snk vdd 0 col_sink
 
 * Precharge: panel line from 1.45 V, PRE from the bank's line driver, whose
 * line carries 14 mm of wire and the other columns' PRE gates (7.5 pF).
 Xline  far chip column_line
 Xbump  chip col bump
-Xsink  col vbn vcas pre 0 col_sink
+Xsink  col vbn vcas pre snk vdd 0 col_sink
 Vpre_l pre_l 0 pwl(0 0 10n 0 10.2n {vdd})
 Xdrv   pre_l 0 0 vlog vlog pre sky130_fd_sc_hd__buf_8
 Cline  pre 0 7.5p

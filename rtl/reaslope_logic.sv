@@ -17,6 +17,7 @@ module reaslope_logic #(
     output logic              azb,
     output logic              smp,
     output logic              smpb,
+    output logic              snk,
     output logic              rst_req,
     output logic              ped,
     output logic              rrst,
@@ -34,7 +35,7 @@ module reaslope_logic #(
     logic [N_COLS-1:0]      fired;
 
     seq #(.LEAD(LEAD)) u_seq (
-        .clk, .rst_n, .pre, .sel, .az, .azb, .smp, .smpb, .rst_req, .ped,
+        .clk, .rst_n, .pre, .sel, .az, .azb, .smp, .smpb, .snk, .rst_req, .ped,
         .rrst, .rrstb, .cnt_clr, .cnt_en, .xfer
     );
 

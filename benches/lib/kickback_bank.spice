@@ -8,9 +8,9 @@
 * bias_gen and ramp_gen sit at the supply pins. The converting columns hang
 * on the far ends (the *_FAR ports), the 186 idle columns halfway along the
 * ramp, bias and ground wires.
-.subckt kickback_bank IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PED RRST RRSTB SMP SMPB PRE
-+ RAMP_FAR VBN_FAR VCAS_FAR VB_TAIL_FAR VB_CS_FAR VREF_FAR VDD_FAR VSS_FAR AVDD AVSS
-+ tpre=0.3u tsel=0.6u treset=3.5u
+.subckt kickback_bank IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PED RRST RRSTB SMP SMPB PRE SNK
++ RAMP_FAR VBN_FAR VCAS_FAR VB_TAIL_FAR VB_CS_FAR VREF_FAR VDD_FAR VSS_FAR SVSS_FAR AVDD AVSS SVSS
++ tpre=0.3u tsel=0.6u treset=3.5u idle_dv=0.3
 .param idle = 186
 
 * shared blocks
@@ -24,6 +24,8 @@ Xdecap AVDD AVSS sky130_fd_pr__cap_mim_m3_1 W=500 L=500 mult=2 m=2
 Rvdd_rail   AVDD    VDD_FAR 2
 Rvss_rail_1 AVSS    vss_mid 1
 Rvss_rail_2 vss_mid VSS_FAR 1
+Rsvss_rail_1 SVSS    svss_mid 1
+Rsvss_rail_2 svss_mid SVSS_FAR 1
 
 * ramp wire, 14 mm of 1 um metal 3 in four sections
 Rramp_1 ramp   ramp_1   175
@@ -60,10 +62,11 @@ Cvref_2  VREF_FAR    AVSS 1p
 * ---------------------------------------------------------------------------
 * Idle columns
 * ---------------------------------------------------------------------------
-* Ramp: Cr in series with the rest of X (Cs and the comparator input),
-* since X floats from auto-zero off onwards. Rx_idle only sets X at DC.
+* Ramp: Cr in series with the rest of X (Cs to the idle line and the
+* comparator input), since X floats from auto-zero off onwards. Rx_idle
+* only sets X at DC.
 XCr_idle ramp_mid x_idle sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 mult={idle} m={idle}
-XCs_idle x_idle AVSS     sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 mult={idle} m={idle}
+XCs_idle x_idle col_idle sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 mult={idle} m={idle}
 Cin_idle x_idle AVSS {idle*30f}
 Rx_idle  x_idle AVSS 1g
 
@@ -75,11 +78,12 @@ Cvbth_idle  vbth_idle  AVSS {idle*49f}
 Cvbch_idle  vbch_idle  AVSS {idle*23f}
 Cvrefh_idle vrefh_idle AVSS {idle*22f}
 
-* Sinks on a lumped line at 0.3 V. They stay devices, not gate capacitors,
-* because each sink's channel charge on VBN and VCAS changes by tens of fC
-* between the precharge (triode) and the conversion (saturation).
-Xsink_idle col_idle vbn_mid vcas_mid PRE vss_mid col_sink mult={idle}
-Xin_idle   col_idle column_input step=0.3 lines={idle} tpre={tpre} tsel={tsel} treset={treset}
+* Sinks on a lumped line, 0.3 V unless the frame case sets it. They stay
+* devices, not gate capacitors, because each sink's channel charge on VBN
+* and VCAS changes by tens of fC between the precharge (triode) and the
+* conversion (saturation).
+Xsink_idle col_idle vbn_mid vcas_mid PRE SNK AVDD svss_mid col_sink mult={idle}
+Xin_idle   col_idle column_input step={idle_dv} lines={idle} tpre={tpre} tsel={tsel} treset={treset}
 .ends kickback_bank
 
 * ---------------------------------------------------------------------------

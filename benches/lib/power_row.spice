@@ -35,7 +35,7 @@
 * ---------------------------------------------------------------------------
 Xsupply avdd_unused dvdd vpix iref clk_a por_a row_supplies
 Xlogic  clk_a por_a cmpo 0 0 0 0 0 0 0
-+       dvdd pre az_line azb_line smp_line smpb_line ped_line rrst_line rrstb_line
++       dvdd pre snk_line az_line azb_line smp_line smpb_line ped_line rrst_line rrstb_line
 +       sel_drive rst_drive photo row_control
 
 * one source for each measured block, each with its board feed and 1 nF
@@ -100,9 +100,9 @@ Cbias_vref vref_far    0 2p
 * ---------------------------------------------------------------------------
 .param n_idle = 255
 
-* sink gates, 385 fF a column on VBN and 18 fF on VCAS
-Cgate_vbn  vbn_far  0 98p
-Cgate_vcas vcas_far 0 4.6p
+* Sinks with their held gates, which load VBN while SNK is high. Their
+* lines sit at ground, so they draw no current.
+Xsink_idle 0 vbn_far vcas_far pre snk_line avdd_loads 0 col_sink mult={n_idle}
 
 * Ramp load: Cr in series with the rest of X (Cs and the comparator input),
 * since X floats from AZ off onwards. Rx_idle only gives X a DC level.
@@ -112,11 +112,12 @@ Cgate_idle x_idle 0      12.75p
 Rx_idle    x_idle 0      1g
 
 * control lines: 14 mm of wire and the local driver inputs
-Cline_pre  pre       0 7.7p
+Cline_pre  pre       0 2.9p
 Cline_az   az_line   0 3.5p
 Cline_azb  azb_line  0 3.5p
 Cline_smp  smp_line  0 2.9p
 Cline_smpb smpb_line 0 2.9p
+Cline_snk  snk_line  0 2.9p
 
 * sampled-bias switches, drivers and hold caps, which load the bias nets
 * while SMP is high
@@ -126,8 +127,8 @@ Xsbias_idle vb_tail_far vb_cs_far vref_far smp_line smpb_line vbth_idle vbch_idl
 * ---------------------------------------------------------------------------
 * Measured column, at the far end
 * ---------------------------------------------------------------------------
-Xcol col ramp_far vbn_far vcas_far pre vb_tail_far vb_cs_far vref_far smp_line smpb_line
-+    az_line azb_line cmpo avdd_column 0 column
+Xcol col ramp_far vbn_far vcas_far pre snk_line vb_tail_far vb_cs_far vref_far smp_line smpb_line
++    az_line azb_line cmpo avdd_column 0 0 column
 
 .control
 set num_threads=1

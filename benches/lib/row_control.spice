@@ -6,7 +6,7 @@
 * output reaches it through a latch-input buffer. SEL_DRIVE and RST_DRIVE are
 * the sensor's 5 V row-driver outputs, to be fed through 2 kohm.
 .subckt row_control CLK_A POR_A CMPO0 CMPO1 CMPO2 CMPO3 CMPO4 CMPO5 CMPO6 CMPO7
-+ DVDD PRE AZ AZB SMP SMPB PED RRST RRSTB SEL_DRIVE RST_DRIVE PHOTO
++ DVDD PRE SNK AZ AZB SMP SMPB PED RRST RRSTB SEL_DRIVE RST_DRIVE PHOTO
 
 * inputs
 aclk   [CLK_A POR_A] [clk_d por_d] bridge_in
@@ -23,17 +23,18 @@ Xin7 CMPO7 0 0 DVDD DVDD cmpo_buf7 sky130_fd_sc_hd__buf_1
 
 * logic
 alogic [clk_d por_d cmpo_d0 cmpo_d1 cmpo_d2 cmpo_d3 cmpo_d4 cmpo_d5 cmpo_d6 cmpo_d7]
-+      [pre_d sel_d az_d azb_d smp_d smpb_d srst_d ped_d rrst_d rrstb_d photo_d] logic
++      [pre_d sel_d az_d azb_d smp_d smpb_d srst_d ped_d rrst_d rrstb_d photo_d snk_d] logic
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/row_logic"]
 
 * line drivers
-abr_ctl [pre_d az_d azb_d smp_d smpb_d ped_d rrst_d rrstb_d photo_d]
-+       [pre_l az_l azb_l smp_l smpb_l ped_l rrst_l rrstb_l PHOTO] bridge_out
+abr_ctl [pre_d az_d azb_d smp_d smpb_d ped_d rrst_d rrstb_d photo_d snk_d]
++       [pre_l az_l azb_l smp_l smpb_l ped_l rrst_l rrstb_l PHOTO snk_l] bridge_out
 Xdrv_pre   pre_l   0 0 DVDD DVDD PRE   sky130_fd_sc_hd__buf_8
 Xdrv_az    az_l    0 0 DVDD DVDD AZ    sky130_fd_sc_hd__buf_8
 Xdrv_azb   azb_l   0 0 DVDD DVDD AZB   sky130_fd_sc_hd__buf_8
 Xdrv_smp   smp_l   0 0 DVDD DVDD SMP   sky130_fd_sc_hd__buf_8
 Xdrv_smpb  smpb_l  0 0 DVDD DVDD SMPB  sky130_fd_sc_hd__buf_8
+Xdrv_snk   snk_l   0 0 DVDD DVDD SNK   sky130_fd_sc_hd__buf_8
 Xdrv_ped   ped_l   0 0 DVDD DVDD PED   sky130_fd_sc_hd__buf_2
 Xdrv_rrst  rrst_l  0 0 DVDD DVDD RRST  sky130_fd_sc_hd__buf_2
 Xdrv_rrstb rrstb_l 0 0 DVDD DVDD RRSTB sky130_fd_sc_hd__buf_2

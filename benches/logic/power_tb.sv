@@ -24,14 +24,14 @@ module power_tb;
     logic              rst_n = 1'b0;
     logic [N_COLS-1:0] cmpo = '0;
     logic              window_mark = 1'b0;
-    wire               pre, sel, az, azb, smp, smpb, rst_req, ped, rrst, rrstb;
+    wire               pre, sel, az, azb, smp, smpb, snk, rst_req, ped, rrst, rrstb;
     wire  [BITS-1:0]   data;
     wire               overflow;
     wire  [7:0]        column;
 
     reaslope_logic u_dut (
-        .clk, .rst_n, .cmpo, .pre, .sel, .az, .azb, .smp, .smpb, .rst_req,
-        .ped, .rrst, .rrstb, .data, .overflow, .column
+        .clk, .rst_n, .cmpo, .pre, .sel, .az, .azb, .smp, .smpb, .snk,
+        .rst_req, .ped, .rrst, .rrstb, .data, .overflow, .column
     );
 
     always #(PERIOD / 2) clk = !clk;

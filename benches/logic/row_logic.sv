@@ -24,7 +24,8 @@ module row_logic (
     output wire ped,
     output wire rrst,
     output wire rrstb,
-    output wire photo
+    output wire photo,
+    output wire snk
 );
 
     localparam int N_COLS = 8;
@@ -38,7 +39,7 @@ module row_logic (
     wire [2:0]        column;
 
     reaslope_logic #(.N_COLS(N_COLS), .BITS(BITS)) u_logic (
-        .clk, .rst_n(!por), .cmpo, .pre, .sel, .az, .azb, .smp, .smpb,
+        .clk, .rst_n(!por), .cmpo, .pre, .sel, .az, .azb, .smp, .smpb, .snk,
         .rst_req, .ped, .rrst, .rrstb, .data, .overflow, .column
     );
 
