@@ -18,9 +18,8 @@ those ranges.
 The following table lists the sign-off corners and the crossings. The crossings are corners of
 crossings/reaslope.toml, which includes signoff/reaslope.toml, so every bench and row of the
 sign-off is available at them. CI runs only the configurations under signoff/, so it never runs a
-crossing. A slow crossing keeps the slow corner's passives and VPIX 2.97 V, and a fast one the
-fast corner's passives and VPIX 3.63 V. The last two crossings put the passives against the
-transistors.
+crossing. A slow crossing keeps the slow corner's passives and VPIX 2.97 V, and a fast one the fast
+corner's passives and VPIX 3.63 V. The last two crossings put the passives against the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -128,17 +127,16 @@ transistors.
 2. Running the crossings
 ========================
 
-``make crossings`` runs every bench of ``CROSSING_BENCHES`` at every corner of ``CROSSINGS``,
-each run in its own folder build/crossings/CROSSING/BENCH, at most ``CROSSING_JOBS`` (3) at once
-and one ngspice process a run. crossings/collect.py then reads each run's log and writes
-figures.csv (every figure a deck printed), figures.md (the same, one column a crossing), rows.csv
-(the verdict of every row at every crossing) and broken.csv (the runs that failed) into
-build/crossings. A run that did not finish, printed no
-figures, or printed figures that its deck log does not hold is listed as failed, and a row that
-signoff left unmeasured counts as not met. The target exits non-zero when any run failed or any
-row was not met. Rows that the configuration holds at typical alone (bias_ratio, row_tt) are printed but not
-judged at a crossing. Both variables can be narrowed on the command line, for example
-``make crossings CROSSINGS=ss_lv_hot CROSSING_BENCHES=row``.
+``make crossings`` runs every bench of ``CROSSING_BENCHES`` at every corner of ``CROSSINGS``, each
+run in its own folder build/crossings/CROSSING/BENCH, at most ``CROSSING_JOBS`` (3) at once and one
+ngspice process a run. crossings/collect.py then reads each run's log and writes figures.csv (every
+figure a deck printed), figures.md (the same, one column a crossing), rows.csv (the verdict of
+every row at every crossing) and broken.csv (the runs that failed) into build/crossings. A run that
+did not finish, printed no figures, or printed figures that its deck log does not hold is listed as
+failed, and a row that signoff left unmeasured counts as not met. The target exits non-zero when
+any run failed or any row was not met. Rows that the configuration holds at typical alone
+(bias_ratio, row_tt) are printed but not judged at a crossing. Both variables can be narrowed on
+the command line, for example ``make crossings CROSSINGS=ss_lv_hot CROSSING_BENCHES=row``.
 
 The following table gives the run time of each block bench at tt on one core, measured on this
 machine while it was shared with other jobs.
@@ -170,8 +168,8 @@ machine while it was shared with other jobs.
    * - servo_stb
      - 3
 
-The ten block benches at the ten crossings took 21.7 minutes one run at a time. One row bench
-run took 33.6 minutes at ss_lv_hot on one core of the shared machine, so the row bench at all ten
+The ten block benches at the ten crossings took 21.7 minutes one run at a time. One row bench run
+took 33.6 minutes at ss_lv_hot on one core of the shared machine, so the row bench at all ten
 crossings takes about two hours at three runs at once.
 
 3. Bias servo stability
@@ -179,17 +177,17 @@ crossings takes about two hours at three runs at once.
 
 bias_gen drives VB_TAIL, VB_CS and VREF through native followers whose common gate is set by a
 servo loop: a replica follower, a servo device of the column's geometry and a compensation
-capacitor on the gate. benches/servo_stb.sp holds bias_gen at its operating point at trim code
-16, with the board reference and 5 pF on the IREF pin, and loads each line as the bank does:
-500 ohm and 2 pF of line, then the sample switches and 0.5 pF hold capacitors of 256 columns
-(col_sbias with mult=256) with SMP high. Each loop is opened at its gate lead (XRtail_lead,
-XRcs_lead, XRvref_lead). The lead is replaced by a copy of the same kit resistor in series with a
-voltage injection source, with a current injection source on the follower side, and the loop gain
-is taken from Middlebrook's double injection, one loop at a time with the other two closed. The
-bench checks that the break moves no line by more than 0.1 mV and that it reads a known loop,
-with source and load impedances of the same order, within 0.5 deg of its closed-form margin. It
-prints vb_tail_pm_deg, vb_cs_pm_deg, vref_pm_deg and their least, phase_margin_deg, which the
-row servo_phase_margin holds at 55 deg or more.
+capacitor on the gate. benches/servo_stb.sp holds bias_gen at its operating point at trim code 16,
+with the board reference and 5 pF on the IREF pin, and loads each line as the bank does: 500 ohm
+and 2 pF of line, then the sample switches and 0.5 pF hold capacitors of 256 columns (col_sbias
+with mult=256) with SMP high. Each loop is opened at its gate lead (XRtail_lead, XRcs_lead,
+XRvref_lead). The lead is replaced by a copy of the same kit resistor in series with a voltage
+injection source, with a current injection source on the follower side, and the loop gain is taken
+from Middlebrook's double injection, one loop at a time with the other two closed. The bench checks
+that the break moves no line by more than 0.1 mV and that it reads a known loop, with source and
+load impedances of the same order, within 0.5 deg of its closed-form margin. It prints
+vb_tail_pm_deg, vb_cs_pm_deg, vref_pm_deg and their least, phase_margin_deg, which the row
+servo_phase_margin holds at 55 deg or more.
 
 The following table gives the figures of ``signoff sim signoff/reaslope.toml servo_stb`` at the
 three sign-off corners, run on a clean clone of commit 5e59bf5, from the schematic.
@@ -228,28 +226,28 @@ three sign-off corners, run on a clean clone of commit 5e59bf5, from the schemat
      - 3.48
 
 The VB_TAIL loop has the least margin. Its servo device (W=4 L=2) has the largest gate of the
-three, and that gate loads the source of the replica follower. Note that the servo margins printed by
-benches/iref_stb.sp read higher (88.7, 88.5 and 84.2 deg at tt). That bench opens the loops with
-a large inductor and injects at the servo gate, so the follower's source is no longer loaded by
-the gate and the lead. The same inductor break placed in servo_stb.sp, with its loads and with the
-three loops open at once as in iref_stb.sp, was run once by hand at the three corners and not
-kept. It gave 88.8 to 88.9 deg (VB_TAIL), 88.6 to 88.8 deg (VB_CS) and 86.3 to 87.0 deg
-(VREF), so the difference comes from the break and not from the loads.
+three, and that gate loads the source of the replica follower. Note that the servo margins printed
+by benches/iref_stb.sp read higher (88.7, 88.5 and 84.2 deg at tt). That bench opens the loops with
+a large inductor and injects at the servo gate, so the follower's source is no longer loaded by the
+gate and the lead. The same inductor break placed in servo_stb.sp, with its loads and with the
+three loops open at once as in iref_stb.sp, was run once by hand at the three corners and not kept.
+It gave 88.8 to 88.9 deg (VB_TAIL), 88.6 to 88.8 deg (VB_CS) and 86.3 to 87.0 deg (VREF), so the
+difference comes from the break and not from the loads.
 
 The same loading makes the VB_TAIL loop sensitive to capacitance on the servo gate. With 0.5 pF
 added from the gate to ground in a copy of servo_stb.sp, run once by hand at tt and not kept, the
-VB_TAIL margin fell from 72.2 to 28.0 deg and its unity-gain frequency from 10.2 to 5.0 MHz,
-while the other two loops moved by less than 0.5 deg. The servo gate and its lead must therefore
-be drawn short, and the row is to be run again on the extracted bias_gen.
+VB_TAIL margin fell from 72.2 to 28.0 deg and its unity-gain frequency from 10.2 to 5.0 MHz, while
+the other two loops moved by less than 0.5 deg. The servo gate and its lead must therefore be drawn
+short, and the row is to be run again on the extracted bias_gen.
 
 4. Fixed-pattern offset at the extreme corners
 ==============================================
 
 The fpn bench runs two complete columns on one ramp and prints (offset A - offset B)/sqrt 2 for
-each mismatch sample. The row fpn_offset holds its sigma over 30 fixed-seed samples at 1.5 mV
-or less. ``make fpn-corners`` runs the 30 samples at slow_cold and at fast_hot and prints the
-sigma of each. One sample takes about 6 s on one core at slow_cold, and the target took 2.8
-minutes on two cores.
+each mismatch sample. The row fpn_offset holds its sigma over 30 fixed-seed samples at 1.5 mV or
+less. ``make fpn-corners`` runs the 30 samples at slow_cold and at fast_hot and prints the sigma of
+each. One sample takes about 6 s on one core at slow_cold, and the target took 2.8 minutes on two
+cores.
 
 The following table gives the figures of ``make fpn-corners`` on a clean clone of commit
 259ec84, from the schematic. The tt figure comes from ``signoff sim signoff/reaslope.toml fpn
@@ -276,18 +274,16 @@ The following table gives the figures of ``make fpn-corners`` on a clean clone o
      - -0.236 to 0.345
      - make fpn-corners, 259ec84
 
-The sigma at the extreme corners lies within 0.008 mV of the tt figure, against a limit of
-1.5 mV.
+The sigma at the extreme corners lies within 0.008 mV of the tt figure, against a limit of 1.5 mV.
 
 5. Block benches at the crossings
 =================================
 
 The ten block benches (sink, bias, iref, trim_dac, droop, cmp_tran, cmp_stb, ramp_stb, ramp_tran
-and servo_stb) were run at the ten crossings by ``make crossings`` with
-``CROSSING_BENCHES`` set to them and one run at a time, on a clean clone of commit 5e59bf5. Every
-figure below is from the schematic. Every bench ran at every crossing and printed its figures,
-and every row that signoff judged was met. The hold_droop row was left unmeasured at ss_hv_cold
-and ff_hv_cold (section 5.3).
+and servo_stb) were run at the ten crossings by ``make crossings`` with ``CROSSING_BENCHES`` set to
+them and one run at a time, on a clean clone of commit 5e59bf5. Every figure below is from the
+schematic. Every bench ran at every crossing and printed its figures, and every row that signoff
+judged was met. The hold_droop row was left unmeasured at ss_hv_cold and ff_hv_cold (section 5.3).
 
 5.1 Slow crossings
 ------------------
@@ -344,7 +340,7 @@ The following table gives each row's figure at the slow crossings, from that run
      - <= 0.05
      - 0.0036
      - 0.0063
-     - not judged
+     - not measured
      - 0.0041
      - 0.0046
    * - cx_ratio
@@ -383,8 +379,8 @@ The following table gives each row's figure at the slow crossings, from that run
      - 73.4
      - 67.9
 
-trim_monotonic read 1 and control_lines read 0 at every crossing. The bias_ratio figure, a row
-at typical alone, lay between 1.31 and 1.69 % at the slow crossings.
+trim_monotonic read 1 and control_lines read 0 at every crossing. The bias_ratio figure, a row at
+typical alone, lay between 1.31 and 1.69 % at the slow crossings.
 
 5.2 Fast crossings
 ------------------
@@ -441,7 +437,7 @@ The following table gives each row's figure at the fast crossings, from the same
      - <= 0.05
      - 0.0031
      - 0.0056
-     - not judged
+     - not measured
      - 0.0037
      - 0.0027
    * - cx_ratio
@@ -480,15 +476,15 @@ The following table gives each row's figure at the fast crossings, from the same
      - 72.5
      - 75.7
 
-The bias_ratio figure lay between 1.94 and 2.65 % at the fast crossings. The least margins
-are those of the ramp amplifier at ff_lv_hot (67.8 deg, 12.8 deg above its row) and of the
-VB_TAIL servo at ss_rc_low (67.9 deg), where the low capacitor corner raises that loop's
-unity-gain frequency from 9.9 MHz (ss_lv_cold) to 12.2 MHz. The ramp's deviation from a line is largest at ff_lv_hot (0.458 mV), which is also the
-fast crossing at low supply.
+The bias_ratio figure lay between 1.94 and 2.65 % at the fast crossings. The least margins are
+those of the ramp amplifier at ff_lv_hot (67.8 deg, 12.8 deg above its row) and of the VB_TAIL
+servo at ss_rc_low (67.9 deg), where the low capacitor corner raises that loop's unity-gain
+frequency from 9.9 MHz (ss_lv_cold) to 12.2 MHz. The ramp's deviation from a line is largest at
+ff_lv_hot (0.458 mV), fast and hot at low supply.
 
 The untrimmed ramp slope follows the capacitor corner, so the trim code that ramp_tran picks
-depends on the passives rather than on the transistors. The following table gives it, from the
-same run.
+depends on the passives rather than on the transistors. The following table gives it, from the same
+run.
 
 .. list-table::
    :header-rows: 1
@@ -511,23 +507,23 @@ same run.
      - 159.5 to 159.9
      - 6
 
-5.3 Runs that gave no verdict
------------------------------
+5.3 Rows left unmeasured
+------------------------
 
-At ss_hv_cold and ff_hv_cold the droop bench printed vrefh_droop_mv = 0.0013 and 0.0004 mV.
-signoff left the row hold_droop unmeasured there, because a figure that far below a lone limit of
-0.05 mV looks as if it lacked its unit's prefix, and the run exited with status 1. The held VREFH
-does droop that little at a cold crossing with the high supply, so the droop bench's entry in
-signoff/reaslope.toml needs ``as_printed = ["vrefh_droop_mv"]`` before the row can be judged
-there. Until then ``make crossings`` counts the row as not met at these two crossings.
+At ss_hv_cold and ff_hv_cold the droop bench printed vrefh_droop_mv = 0.0013 and 0.0004 mV. signoff
+left the row hold_droop unmeasured there, because a figure that far below a lone limit of 0.05 mV
+looks as if it lacked its unit's prefix, and the run exited with status 1. The held VREFH does
+droop that little at a cold crossing with the high supply, so the droop bench's entry in
+signoff/reaslope.toml needs ``as_printed = ["vrefh_droop_mv"]`` before the row can be judged there.
+Until then ``make crossings`` counts the row as not met at these two crossings.
 
 6. Row bench at ss, 85 C, 1.62 V
 ================================
 
-The row bench runs the eight-column bank through two rows from power-up at trim code 16. It was
-run once at ss_lv_hot (ss, 1.62 V, 85 C, res and cap high, VPIX 2.97 V), the crossing of finding
-D6, by ``make crossings CROSSINGS=ss_lv_hot CROSSING_BENCHES=row`` on a clean clone of commit
-5e59bf5. Three rows are missed there. The following table gives the rows, from the schematic.
+The row bench runs the eight-column bank through two rows from power-up at trim code 16. It was run
+once at ss_lv_hot (ss, 1.62 V, 85 C, res and cap high, VPIX 2.97 V), the crossing of finding D6, by
+``make crossings CROSSINGS=ss_lv_hot CROSSING_BENCHES=row`` on a clean clone of commit 5e59bf5.
+Three rows are missed there. The following table gives the rows, from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -598,9 +594,8 @@ run. The codes are untrimmed, and the slope at this capacitor corner is about 10
      - 641
      - 629
 
-The figures equal those of finding D6 (6 of 8 columns, 4 of 8 in the first row, a dark code of
-15 and of 22 in the first row). The three rows stay missed at this crossing until the fix of D6
-lands.
+The figures equal those of finding D6 (6 of 8 columns, 4 of 8 in the first row, a dark code of 15
+and of 22 in the first row). The three rows stay missed at this crossing until the fix of D6 lands.
 
 7. Not yet run
 ==============
