@@ -6,6 +6,7 @@
 * Device counts. Each count sets both mult (mismatch) and m (number) of its
 * kit devices; an instance's own mult would shadow the block's inside m={}.
 .param n_unit     = {mult}
+.param n_ref_half = {2*mult}
 .param n_amp_load = {8*mult}
 .param n_master   = {220*mult}
 .param n_pbias    = {36*mult}
@@ -29,10 +30,14 @@
 * Reference input
 * ---------------------------------------------------------------------------
 * Regulated cascode. Min sits at the zero-temperature-coefficient point of
-* its Vgs at 9 uA (W=11 L=16), so the pin and the board source's shunt loss
-* stay flat over temperature. Its copies have the same size; the gate area
-* keeps their flicker noise, which reaches IRAMP one to one, low.
-XMin           in_drain     IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=11    L=16    ad=3.19  as=3.19  pd=22.58  ps=22.58  mult={n_unit} m={n_unit}
+* its Vgs at 9 uA, so the pin and the board source's shunt loss stay flat
+* over temperature. Min and each copy are a stack of two W=12.5 L=16 units
+* in series, two in parallel, for four times the gate area of one unit,
+* because their flicker noise reaches IRAMP one to one. W=12.5 puts the
+* stack's zero-TC point at 9 uA. Every copy is the same stack, so the ratio
+* holds despite the upper unit's body effect.
+XMin           in_drain     IREF         in_mid       VSS          sky130_fd_pr__nfet_01v8      W=12.5  L=16    ad=3.63  as=3.63  pd=25.58  ps=25.58  mult={n_ref_half} m={n_ref_half}
+XMin_low       in_mid       IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=12.5  L=16    ad=3.63  as=3.63  pd=25.58  ps=25.58  mult={n_ref_half} m={n_ref_half}
 XMin_cas       IREF         reg_gate     in_drain     VSS          sky130_fd_pr__nfet_01v8_lvt  W=8     L=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  mult={n_unit} m={n_unit}
 
 * Gate lead of the error amplifier: the stability testbench opens it to
@@ -59,14 +64,16 @@ XMclamp        VDD          VDD          IREF         VDD          sky130_fd_pr_
 * DAC mirror. Its unit (W=1 L=8) carries 1/220 of the pin current, 41 nA,
 * and every DAC cell is a whole number of units. Rcas puts 0.2 V across
 * each unit, the same in the reference as in the outputs.
-XMcopy         copy_drain   IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=11    L=16    ad=3.19  as=3.19  pd=22.58  ps=22.58  mult={n_unit} m={n_unit}
+XMcopy         copy_drain   IREF         copy_mid     VSS          sky130_fd_pr__nfet_01v8      W=12.5  L=16    ad=3.63  as=3.63  pd=25.58  ps=25.58  mult={n_ref_half} m={n_ref_half}
+XMcopy_low     copy_mid     IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=12.5  L=16    ad=3.63  as=3.63  pd=25.58  ps=25.58  mult={n_ref_half} m={n_ref_half}
 XMcopy_cas     pcas         reg_gate     copy_drain   VSS          sky130_fd_pr__nfet_01v8_lvt  W=8     L=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  mult={n_unit} m={n_unit}
 XMpref         pref_src     pgate        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=8     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_master} m={n_master}
 XMpref_cas     pgate        pcas         pref_src     VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_master} m={n_master}
 XRcas          pgate        pcas         VSS          sky130_fd_pr__res_high_po_0p35 l=21 mult={n_unit} m={n_unit}
 
 * bias mirror: unit W=1 L=4 at 1/36 of the pin current, 0.25 uA
-XMcopy2        copy2_drain  IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=11    L=16    ad=3.19  as=3.19  pd=22.58  ps=22.58  mult={n_unit} m={n_unit}
+XMcopy2        copy2_drain  IREF         copy2_mid    VSS          sky130_fd_pr__nfet_01v8      W=12.5  L=16    ad=3.63  as=3.63  pd=25.58  ps=25.58  mult={n_ref_half} m={n_ref_half}
+XMcopy2_low    copy2_mid    IREF         VSS          VSS          sky130_fd_pr__nfet_01v8      W=12.5  L=16    ad=3.63  as=3.63  pd=25.58  ps=25.58  mult={n_ref_half} m={n_ref_half}
 XMcopy2_cas    pbias_cas    reg_gate     copy2_drain  VSS          sky130_fd_pr__nfet_01v8_lvt  W=8     L=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  mult={n_unit} m={n_unit}
 XMpbias        pbias_src    pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_pbias} m={n_pbias}
 XMpbias_cas    pbias        pbias_cas    pbias_src    VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=2     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_pbias} m={n_pbias}

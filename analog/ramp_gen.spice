@@ -3,6 +3,9 @@
 * ---------------------------------------------------------------------------
 .subckt ramp_gen IRAMP VRS VRS_AZ RRST RRSTB PED VB_OP RAMP VDD VSS mult=1
 
+* device counts, each used for both mult and m
+.param n_input = {2*mult}
+
 * ---------------------------------------------------------------------------
 * Switch drivers
 * ---------------------------------------------------------------------------
@@ -56,14 +59,16 @@ XMbd   bn   bn    VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=3 nf=4 ad=7.0  as=10.4 
 * ---------------------------------------------------------------------------
 * First stage
 * ---------------------------------------------------------------------------
-* NMOS pair because the inputs sit at 1.2 V with a 1.62 V supply, wide for
-* gm (GBW = gm/Cc); LVT mirror because a standard PMOS diode needs 1.3 V and
-* would push the pair into triode
-XMtail tail VB_OP VSS  VSS sky130_fd_pr__nfet_01v8 W=4  L=1 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  mult={mult} m={mult}
-XMinm  nmir inm_gate tail VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=4 ad=5.8  as=8.7  pd=45.8  ps=68.7  mult={mult} m={mult}
-XMinp  n1   vpos  tail VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=4 ad=5.8  as=8.7  pd=45.8  ps=68.7  mult={mult} m={mult}
-XMmir  nmir nmir  VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=18.3  ps=36.6  mult={mult} m={mult}
-XMmo   n1   nmir  VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=18.3  ps=36.6  mult={mult} m={mult}
+* NMOS pair because the inputs sit at 1.2 V with a 1.62 V supply; LVT mirror
+* because a standard PMOS diode needs 1.3 V and would push the pair into
+* triode. The stage runs at 20 uA in two units of each device, since its
+* thermal noise reaches RAMP at both samples of the conversion; Cc grows with
+* gm, so GBW = gm/Cc stays.
+XMtail tail VB_OP VSS  VSS sky130_fd_pr__nfet_01v8 W=4  L=1 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  mult={n_input} m={n_input}
+XMinm  nmir inm_gate tail VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=4 ad=5.8  as=8.7  pd=45.8  ps=68.7  mult={n_input} m={n_input}
+XMinp  n1   vpos  tail VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=4 ad=5.8  as=8.7  pd=45.8  ps=68.7  mult={n_input} m={n_input}
+XMmir  nmir nmir  VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=18.3  ps=36.6  mult={n_input} m={n_input}
+XMmo   n1   nmir  VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=18.3  ps=36.6  mult={n_input} m={n_input}
 
 * Loop test point: a metal link in the lead to the inverting gate. ramp_stb
 * opens it and injects across its two ends.
@@ -72,15 +77,15 @@ Rtest  IRAMP inm_gate sky130_fd_pr__res_generic_m1 W=0.14 L=1 m={mult}
 * ---------------------------------------------------------------------------
 * Output stage and compensation
 * ---------------------------------------------------------------------------
-* output PMOS at 20 times the mirror current and W/L, so n1 sits near the
+* output PMOS at 10 times the mirror current and W/L, so n1 sits near the
 * mirror's gate voltage; sink at 20 times the local diode (100 uA), enough gm
 * to keep the output pole above the unity-gain frequency with 53 pF
 XMout  RAMP n1    VDD VDD sky130_fd_pr__pfet_01v8_lvt W=160 L=1 nf=16 ad=23.2 as=25.4 pd=183 ps=199 mult={mult} m={mult}
 XMsink RAMP bn    VSS VSS sky130_fd_pr__nfet_01v8 W=960 L=3 nf=80 ad=139 as=141 pd=1120 ps=1130 mult={mult} m={mult}
 
-* Cc 4 pF for about 3 MHz of GBW; Rz about 7 kohm puts the zero near the
+* Cc 8 pF for about 3 MHz of GBW; Rz about 3.5 kohm puts the zero near the
 * output pole of the 51 pF reset load
-XCc  nz n1 sky130_fd_pr__cap_mim_m3_1 W=45 L=45 mult={mult} m={mult}
-XRz  RAMP nz VSS sky130_fd_pr__res_high_po W=1 L=22 mult={mult} m={mult}
+XCc  nz n1 sky130_fd_pr__cap_mim_m3_1 W=63.6 L=63.6 mult={mult} m={mult}
+XRz  RAMP nz VSS sky130_fd_pr__res_high_po W=1 L=11 mult={mult} m={mult}
 
 .ends ramp_gen
