@@ -621,19 +621,34 @@ def col_cmp():
 
 
 # ---------------------------------------------------------------------------
-# col_sink: cascoded column sink with precharge pull-down
+# col_sink: cascoded column sink, precharge and held gates
 # ---------------------------------------------------------------------------
 def col_sink():
     block = Block("col_sink")
+    n, p = 0.42, 0.84
     strips = [
-        device("nfet", 16.0, 4.0, "src_drain", "VBN", "VSS", nf=4, gap=1.0),
-        device("nhv", 8.0, 0.5, "COL", "VCAS", "src_drain", nf=4),
-        device("nhv", 8.0, 0.5, "COL", "PRE", "VSS", nf=2),
+        device("nfet", n, 0.35, "VBN", "snk_gate", "vbn_hold", gap=1.0),
+        device("nfet", 16.0, 4.0, "src_drain", "vbn_hold", "VSS", nf=4, gap=1.0),
+        device("nhv", 8.0, 0.5, "COL", "vcas_hold", "src_drain", nf=4),
+        device("nhv", 8.0, 0.5, "COL", "PRE", "VSS", nf=2, gap=1.4),
+        device("nfet", n, 0.15, "snk_inner", "SNK", "VSS"),
+        device("nfet", n, 0.15, "snk_gate", "snk_inner", "VSS", gap=1.4),
+        device("pfet", n, 0.35, "VCAS", "snk_inner", "vcas_hold"),
+        device("pfet", p, 0.15, "snk_inner", "SNK", "VDD"),
+        device("pfet", p, 0.15, "snk_gate", "snk_inner", "VDD"),
     ]
+    ports = ["COL", "VBN", "VCAS", "PRE", "SNK", "VDD", "VSS"]
     row = Row(block, 2.0, 0.0).place(strips)
     row.taps()
-    row.channel(order=["VSS", "src_drain", "VBN", "VCAS", "PRE", "COL"],
-                ports=["COL", "VBN", "VCAS", "PRE", "VSS"])
+
+    # hold caps under the source and the cascode, bottom plates on VSS
+    caps = [("vbn_hold", "VSS", 16.0), ("vcas_hold", "VSS", 16.0)]
+    holds = CapRow(caps, 1.5, row.tap_y0 - 1.0)
+    for net, x in holds.points:
+        row.reach(net, x)
+    row.channel(order=["vbn_hold", "vcas_hold", "VSS", "src_drain", "COL", "PRE",
+                       "VBN", "VCAS", "snk_gate", "snk_inner", "SNK", "VDD"], ports=ports)
+    holds.draw(block, row)
     return block
 
 
