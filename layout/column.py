@@ -555,30 +555,33 @@ def col_sbias():
 def col_cmp():
     block = Block("col_cmp")
 
-    # pair ABBA between dummies, each of XM1 and XM2 as two fingers of 3 um
+    # pair BAAB between dummies, each of XM1 and XM2 as two fingers of 3 um;
+    # both XM1 fingers share the middle drain, so out has one region
     pair = [dummy("nlvt", 3.0, 0.5, "VSS", gap=0.3),
-            Strip("nlvt", 3.0, 0.5, gates=["X", "VREFH", "VREFH", "X"],
-                  sd=["out", "tail", "mir", "tail", "out"], gap=0.3),
+            Strip("nlvt", 3.0, 0.5, gates=["VREFH", "X", "X", "VREFH"],
+                  sd=["mir", "tail", "out", "tail", "mir"], gap=0.3),
             dummy("nlvt", 3.0, 0.5, "VSS")]
     mirror = [dummy("plvt", 2.0, 2.0, "VDD", gap=0.3),
-              Strip("plvt", 2.0, 2.0, gates=["mir", "mir"], sd=["mir", "VDD", "out"], gap=0.3),
-              dummy("plvt", 2.0, 2.0, "VDD")]
+              Strip("plvt", 2.0, 2.0, gates=["mir", "mir"], sd=["out", "VDD", "mir"], gap=0.3),
+              dummy("plvt", 2.0, 2.0, "VDD", gap=1.4)]
+
+    # every device on out in one run, pair and mirror at its two ends
     analog = [
-        device("nfet", 4.4, 2.0, "tail", "VBTH", "VSS", nf=2),
-        device("nfet", 2.0, 2.0, "sink", "VBCH", "VSS"),
+        device("nlvt", 0.42, 0.35, "hold", "az_gate", "out"),
+        device("nlvt", 10.0, 0.15, "band_hold", "az_late", "out", nf=4),
         *pair,
         device("nlvt", 0.42, 0.35, "out", "az_gate", "X", gap=1.4),
-        device("plvt", 0.42, 0.35, "out", "azb_gate", "X", gap=1.4),
-        device("nlvt", 10.0, 0.15, "band_hold", "az_late", "out", nf=4),
-        device("nlvt", 0.42, 0.35, "gate", "az_gate", "cs"),
-        device("nlvt", 0.42, 0.35, "hold", "az_gate", "out"),
-        device("nlvt", 1.0, 1.0, "cs", "hold", "sink"),
-        device("nlvt", 4.0, 0.5, "VDD", "hold", "cs", nf=2),
+        device("plvt", 0.42, 0.35, "out", "azb_gate", "X"),
+        *mirror,
+        device("nfet", 4.4, 2.0, "tail", "VBTH", "VSS", nf=2),
     ]
     output = [
         device("nfet", 0.42, 1.0, "CMPO", "cs", "VSS"),
-        device("nfet", 0.42, 0.15, "CMPO", "az_gate", "VSS", gap=1.4),
-        *mirror,
+        device("nfet", 0.42, 0.15, "CMPO", "az_gate", "VSS"),
+        device("nfet", 2.0, 2.0, "sink", "VBCH", "VSS"),
+        device("nlvt", 1.0, 1.0, "cs", "hold", "sink"),
+        device("nlvt", 4.0, 0.5, "VDD", "hold", "cs", nf=2),
+        device("nlvt", 0.42, 0.35, "gate", "az_gate", "cs", gap=1.4),
         device("plvt", 2.0, 1.0, "cs", "gate", "VDD"),
         device("pfet", 0.42, 0.35, "gate", "azb_gate", "cs"),
         device("pfet", 2.0, 0.35, "pn", "az_gate", "VDD"),
@@ -599,24 +602,33 @@ def col_cmp():
         device("pfet", 0.42, 1.0, "az_late", "late_inner", "VDD"),
     ]
 
-    # band-limit, output, coupling and hold caps under the analog row; the
-    # hold cap sits under MC and MD at the row's right end
-    caps = CapRow([("band_hold", "VSS", 31.6), ("out", "VSS", 3.5),
-                   ("gate", "out", 5.0), ("hold", "VSS", 7.0)], 0.5, None)
+    # hold, output and coupling caps under the run on out, band-limit cap
+    # under the rest of the analog row
+    caps = CapRow([("hold", "VSS", 7.0), ("out", "VSS", 3.5),
+                   ("gate", "out", 5.0), ("band_hold", "VSS", 31.6)], 0.5, None)
     ports = ["X", "VREFH", "VBTH", "VBCH", "AZ", "AZB", "CMPO", "VDD", "VSS"]
-    rows = stack(block, [analog, output, drivers], 1.5, 0.0, ports,
-                 [["X", "VSS", "VREFH", "VBTH", "VBCH", "VDD", "tail", "mir", "sink", "cs"], None, None],
+    orders = [["X", "VSS", "out", "tail", "mir", "VREFH", "VBTH", "VDD", "hold", "band_hold", "gate"],
+              ["VSS", "VBCH", "hold", "VDD", "sink", "cs"],
+              None]
+    rows = stack(block, [analog, output, drivers], 4.5, 0.0, ports, orders,
                  reach=caps.points, short=["X"])
     caps.y_top = rows[0].tap_y0 - 1.0
     caps.draw(block, rows[0])
 
-    # met4 shield over X and the VSS track beside it, tied at a cap riser
+    # Met4 shield over X and the VSS track beside it, tied by its own via
+    # stack past the end of X. The row is placed so that X lies between the
+    # coupling cap's risers and the band-limit cap's, and no riser crosses it.
     row = rows[0]
     x_left, x_right = row.extent["X"]
     y_x, y_vss = row.track["X"], row.track["VSS"]
-    riser = min((x for net, x in caps.points if net == "VSS"), key=lambda x: abs(x - x_right))
-    block.box(VIA3, riser, y_vss, 0.2, 0.2)
-    block.rect(MET4, min(x_left, riser - 0.3), y_x - 0.45, max(x_right, riser + 0.3), y_vss + 0.3)
+    risers = [x for _, x in caps.points]
+    assert not [x for x in risers if x_left - 1.0 < x < x_right + 1.5], "riser under the X shield"
+    tie = x_right + 0.6
+    block.box(MET2, tie, y_vss, 0.5, 0.4)
+    block.box(MET3, tie, y_vss, 0.6, 0.6)
+    block.box(VIA2, tie, y_vss, 0.2, 0.2)
+    block.box(VIA3, tie, y_vss, 0.2, 0.2)
+    block.rect(MET4, x_left, y_x - 0.45, tie + 0.3, y_vss + 0.3)
     return block
 
 
