@@ -145,6 +145,7 @@ def ptap(block, x0, y0, x1, y1):
 STUB_PITCH = 0.45  # source/drain stub to gate stub, 0.16 um apart at a via
 PAD_GAP = 0.3       # diffusion to poly contact pad
 TRACK_PITCH = 0.56
+SPACE = ""          # an empty track in a channel order
 STUB = 0.26
 KINDS = {
     "nfet":  dict(well="p", implant=NSDM, extra=None),
@@ -275,13 +276,15 @@ class Row:
             if net not in nets:
                 nets.append(net)
         if order:
-            nets = [n for n in order if n in nets] + [n for n in nets if n not in order]
+            nets = [n for n in order if n in nets or n == SPACE] + [n for n in nets if n not in order]
         nets = [n for n in nets if n not in last] + [n for n in last if n in nets]
         base = self.y0 + max(s.w for _, _, _, s in self.groups) + PAD_GAP + 0.33 + 0.6
         self.track = {}
         self.extent = {}
         for index, net in enumerate(nets):
             y = base + index * TRACK_PITCH
+            if net == SPACE:
+                continue
             xs = [x for n, x, _ in self.stubs if n == net]
             xs += [x for n, x in self.reaches if n == net]
             self.track[net] = y
@@ -307,6 +310,9 @@ class Row:
 # ---------------------------------------------------------------------------
 CDS_UNIT = 4.81
 CDS_TOP = 0.6
+DUMMY_TOP = 2.0
+SHIELD_CLEAR = 1.0
+SHIELD_SLOT = 3.0
 CDS_PATTERN = ["DDDDDD",
                "DSRRSD",
                "DRSSRD",
@@ -330,6 +336,7 @@ def col_cds():
     bus_left = -3.0
     bus_right = width + 3.0
 
+    centre = 3 * pitch_x - gap_x / 2
     origin = {}
     for row, pattern in enumerate(rows):
         for column, kind in enumerate(pattern):
@@ -341,9 +348,11 @@ def col_cds():
             if kind != "D":
                 continue
             x0, y0 = origin[(row, column)]
-            mim(block, x0, y0, unit)
+            mim(block, x0, y0, unit, top=DUMMY_TOP)
             # met3 bridge to the next dummy and a via3 beside the capm
-            if column + 1 < columns and pattern[column + 1] == "D":
+            # none under the X spine, whose gap the shield leaves open
+            beside_spine = x0 + unit < centre < x0 + pitch_x
+            if column + 1 < columns and pattern[column + 1] == "D" and not beside_spine:
                 block.rect(MET3, x0 + unit, y0 - 0.14, x0 + pitch_x, y0 + unit + 0.14)
             if row + 1 < len(rows) and rows[row + 1][column] == "D":
                 block.rect(MET3, x0 - 0.14, y0 + unit, x0 + unit + 0.14, y0 + pitch_y)
@@ -356,7 +365,8 @@ def col_cds():
                 vy = y0 + unit / 2
             block.box(VIA3, vx, vy, 0.2, 0.2)
             block.rect(MET3, min(vx - 0.3, x0), min(vy - 0.3, y0), max(vx + 0.3, x0 + unit), max(vy + 0.3, y0 + unit))
-            block.rect(MET4, min(vx - 0.3, x0), min(vy - 0.3, y0), max(vx + 0.3, x0 + unit), max(vy + 0.3, y0 + unit))
+            cx, cy = x0 + unit / 2, y0 + unit / 2
+            block.rect(MET4, min(vx, cx) - 0.3, min(vy, cy) - 0.3, max(vx, cx) + 0.3, max(vy, cy) + 0.3)
 
     # dummy columns joined on met3 past the channels
     for column in (0, columns - 1):
@@ -393,7 +403,6 @@ def col_cds():
     block.port("RAMP", MET2, bus_right, low - 2.0, bus_right + 0.6, low - 1.0)
 
     # X: met4 across each active row, a spine through the centre gap
-    centre = 3 * pitch_x - gap_x / 2
     for row in active_rows:
         x_first = origin[(row, 1)][0]
         x_last = origin[(row, columns - 2)][0] + unit
@@ -407,7 +416,13 @@ def col_cds():
         if rows[row][column] == "D":
             block.box(VIA4, x0 + unit / 2, y0 + unit / 2, 0.8, 0.8)
     top_edge = (len(rows) - 1) * pitch_y + unit
-    block.rect(MET5, -0.14, -0.14, width + 0.14, top_edge + 0.14)
+    shield = gdstk.rectangle((-0.14, -0.14), (width + 0.14, top_edge + 0.14))
+    window = gdstk.rectangle((pitch_x - SHIELD_CLEAR, min(active_rows) * pitch_y - SHIELD_CLEAR),
+                             ((columns - 1) * pitch_x - gap_x + SHIELD_CLEAR,
+                              max(active_rows) * pitch_y + unit + SHIELD_CLEAR))
+    slot = gdstk.rectangle((centre - SHIELD_SLOT / 2, -1.0), (centre + SHIELD_SLOT / 2, pitch_y))
+    for shape in gdstk.boolean(shield, [window, slot], "not", layer=MET5[0], datatype=MET5[1]):
+        block.cell.add(shape)
 
     # substrate tie of the dummy net
     tie_x = origin[(0, 0)][0] + unit / 2
@@ -607,7 +622,7 @@ def col_cmp():
     caps = CapRow([("hold", "VSS", 7.0), ("out", "VSS", 3.5),
                    ("gate", "out", 5.0), ("band_hold", "VSS", 31.6)], 0.5, None)
     ports = ["X", "VREFH", "VBTH", "VBCH", "AZ", "AZB", "CMPO", "VDD", "VSS"]
-    orders = [["X", "VSS", "out", "tail", "mir", "VREFH", "VBTH", "VDD", "hold", "band_hold", "gate"],
+    orders = [["X", SPACE, "VSS", "out", "tail", "mir", "VREFH", "VBTH", "VDD", "hold", "band_hold", "gate"],
               ["VSS", "VBCH", "hold", "VDD", "sink", "cs"],
               None]
     rows = stack(block, [analog, output, drivers], 4.5, 0.0, ports, orders,
