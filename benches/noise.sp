@@ -118,7 +118,7 @@ hsense  iramp_sense 0 vsink_c 1
 * g5v0d10v5, would read negative thermal noise. The line's resistors and the
 * sink make noise, and PRE is off. The sink is biased as in the bank, from
 * bias_gen over 14 mm of wire with the other 255 sinks on VBN and VCAS, and
-* its gate is held, as from count 200 to the end of the row.
+* its gates are held, as from count 200 to the end of the row.
 Xiref_d iref_d 0 board_iref
 Xbias_d iref_d line_high line_low line_low line_low line_low vbn_d vcas_d tail_d cs_d vref_d
 +       vrs_d vrs_az_d op_d iramp_d vdd 0 bias_gen
@@ -144,16 +144,18 @@ vramp_d ramp_d 0 1.184
 Rx_d    x_d 0 1g noisy=0
 Cwcol_d col_d 0 15f
 
-* The held gate keeps the level of VBN, which a choke sets at DC only. The
-* current drives it for the transfer to COL.
-Lhold_d vbn_far_d xsink_d.vbn_hold 1e15
-ihold_d 0 xsink_d.vbn_hold dc 0 ac 0
+* The held gates keep the levels of VBN and VCAS, which chokes set at DC
+* only. The currents drive them for their transfers to COL.
+Lvbn_d  vbn_far_d  xsink_d.vbn_hold  1e15
+Lvcas_d vcas_far_d xsink_d.vcas_hold 1e15
+ivbn_d  0 xsink_d.vbn_hold  dc 0 ac 0
+ivcas_d 0 xsink_d.vcas_hold dc 0 ac 0
 
 * ---------------------------------------------------------------------------
-* F: sink gate while it samples VBN
+* F: sink gates while they sample VBN and VCAS
 * ---------------------------------------------------------------------------
-* The other sinks sample VBN too, as they do until count 200, so VBN carries
-* the gates of all 256.
+* The other sinks sample too, as they do until count 200, so VBN and VCAS
+* carry the hold caps of all 256.
 vcol_f  col_f 0 dc 1.0 ac 0
 Xsink_f col_f vbn_far_d vcas_far_d line_low line_high vdd 0 col_sink
 
@@ -285,19 +287,32 @@ setplot previous
 alter vpix_d acmag = 0
 
 * ---------------------------------------------------------------------------
-* D: held sink gate to COL, and the sample frozen on it
+* D, F: held sink gates to COL, and the samples frozen on them
 * ---------------------------------------------------------------------------
-alter ihold_d acmag = 1
+alter ivbn_d acmag = 1
 ac dec 50 1 10g
 let h = v(col_d)
-wrdata hold_col.txt h
+wrdata hold_vbn_col.txt h
 let h = v(xsink_d.vbn_hold)
-wrdata hold_gate.txt h
-alter ihold_d acmag = 0
+wrdata hold_vbn_gate.txt h
+alter ivbn_d acmag = 0
+
+alter ivcas_d acmag = 1
+ac dec 50 1 10g
+let h = v(col_d)
+wrdata hold_vcas_col.txt h
+let h = v(xsink_d.vcas_hold)
+wrdata hold_vcas_gate.txt h
+alter ivcas_d acmag = 0
 
 noise v(xsink_f.vbn_hold) vcol_f dec 20 1 1t
 setplot previous
-wrdata hold_sample.txt onoise_spectrum
+wrdata hold_vbn_sample.txt onoise_spectrum
+setplot previous
+
+noise v(xsink_f.vcas_hold) vcol_f dec 20 1 1t
+setplot previous
+wrdata hold_vcas_sample.txt onoise_spectrum
 setplot previous
 
 * ---------------------------------------------------------------------------

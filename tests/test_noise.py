@@ -47,9 +47,10 @@ def model_transfers(freqs, decision_sign=1, az_sign=1):
     out["az_tail"] = [0.03 * one_pole(f, LOOP_HZ) for f in freqs]
     out["az_cs"] = [1e-5 * one_pole(f, LOOP_HZ) for f in freqs]
     out["ramp_zi"] = [1 / (2j * math.pi * f * 20e-12) for f in freqs]
-    out["hold_gate"] = [1 / (2j * math.pi * f * 1e-12) for f in freqs]
-    out["hold_col"] = [-2.5 * g * one_pole(f, 1 / (2 * math.pi * 0.4e-6))
-                       for f, g in zip(freqs, out["hold_gate"])]
+    for gate, gain in (("vbn", -2.5), ("vcas", -0.02)):
+        out[f"hold_{gate}_gate"] = [1 / (2j * math.pi * f * 1e-12) for f in freqs]
+        out[f"hold_{gate}_col"] = [gain * g * one_pole(f, 1 / (2 * math.pi * 0.4e-6))
+                                   for f, g in zip(freqs, out[f"hold_{gate}_gate"])]
     return out
 
 
@@ -61,7 +62,8 @@ def model_spectra(freqs):
         "ramp_reset": [30e-9 * abs(one_pole(f, 2e6)) for f in freqs],
         "iramp": [2e-12 for _ in freqs],
         "col": [10e-9 * abs(one_pole(f, 50e6)) for f in freqs],
-        "hold_sample": [100e-9 * abs(one_pole(f, 1e5)) for f in freqs],
+        "hold_vbn_sample": [100e-9 * abs(one_pole(f, 1e5)) for f in freqs],
+        "hold_vcas_sample": [100e-9 * abs(one_pole(f, 1e5)) for f in freqs],
         "ktc": [1e-9 * abs(one_pole(f, 1e8)) for f in freqs],
     }
 
@@ -165,7 +167,11 @@ class FiguresTest(RunFolder):
         current = math.sqrt((2e-12) ** 2 * window / (2 * (20e-12) ** 2))
         self.assertEqual(result["worst_code"], 1023)
         self.assertAlmostEqual(result["ramp_current_uv"] / (1e6 * current), 1.0, delta=0.01)
-        self.assertAlmostEqual(result["sink_tau_us"], 0.4, delta=0.01)
+        self.assertAlmostEqual(result["sink_vbn_tau_us"], 0.4, delta=0.01)
+        self.assertAlmostEqual(result["sink_vbn_gain"], 2.5, delta=1e-3)
+        sample = 100e-9 * math.sqrt(math.pi * 1e5 / 2)
+        residual = sample * math.hypot(2.5, 0.02) * (math.exp(-304 / 64) - math.exp(-1527 / 64))
+        self.assertAlmostEqual(result["held_sink_uv"] / (1e6 * residual), 1.0, delta=0.02)
         total = math.sqrt(sum(result[name] ** 2 for name in
                               ("az_uv", "cmp_uv", "bias_uv", "line_uv", "ramp_uv",
                                "held_sink_uv")))

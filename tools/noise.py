@@ -30,10 +30,12 @@ HELD_X_TOLERANCE = 0.05
 RELEASED_X_TOLERANCE = 0.1
 MIN_ROWS = 20
 
-SPECTRA = ("az_x", "cmp_out", "ramp_run", "ramp_reset", "iramp", "col",
-           "hold_sample", "ktc")
+HELD_GATES = ("vbn", "vcas")
+SPECTRA = ("az_x", "cmp_out", "ramp_run", "ramp_reset", "iramp", "col", "ktc",
+           "hold_vbn_sample", "hold_vcas_sample")
 TRANSFERS = ("az_col", "az_ramp", "az_ref", "az_tail", "az_cs", "dec_col",
-             "dec_ramp", "dec_ref", "ramp_zi", "hold_col", "hold_gate")
+             "dec_ramp", "dec_ref", "ramp_zi", "hold_vbn_col", "hold_vbn_gate",
+             "hold_vcas_col", "hold_vcas_gate")
 
 
 class NoiseInputError(Exception):
@@ -296,15 +298,16 @@ def figures(data):
     ramp_to_input = divider(data, "ramp", gain_x) / divider(data, "col", gain_x)
     result["c_int_pf"] = c_int * 1e12
 
-    # held sink gate: frozen at the end of its phase, followed by COL
-    hold_v = math.sqrt(band_power(*data["hold_sample"]))
-    hold_ratio = [c / g for c, g in zip(data["hold_col"][1], data["hold_gate"][1])]
-    follow = (data["hold_col"][0], hold_ratio)
-    hold_gain = abs(hold_ratio[0])
-    tau = 1 / (2 * math.pi * corner_fall(follow))
-    result["hold_gate_uv"] = 1e6 * hold_v
-    result["sink_gain"] = hold_gain
-    result["sink_tau_us"] = tau * 1e6
+    # held sink gates: frozen at the end of their phase, followed by COL
+    held_gates = {}
+    for gate in HELD_GATES:
+        sample = math.sqrt(band_power(*data[f"hold_{gate}_sample"]))
+        ratio = [c / g for c, g in zip(data[f"hold_{gate}_col"][1], data[f"hold_{gate}_gate"][1])]
+        tau = 1 / (2 * math.pi * corner_fall((data[f"hold_{gate}_col"][0], ratio)))
+        held_gates[gate] = (sample, abs(ratio[0]), tau)
+        result[f"hold_{gate}_uv"] = 1e6 * sample
+        result[f"sink_{gate}_gain"] = abs(ratio[0])
+        result[f"sink_{gate}_tau_us"] = tau * 1e6
 
     per_code = {}
     for label, code in CODES:
@@ -317,13 +320,14 @@ def figures(data):
         current = window_power(freqs, current_density, window, c_int)
         since_hold_az = (AZ_OPEN - SINK_HOLD_END) * COUNT_S
         since_hold_decision = (CODE_ZERO + code - SINK_HOLD_END) * COUNT_S
-        held = hold_v * hold_gain * (math.exp(-since_hold_az / tau)
-                                     - math.exp(-since_hold_decision / tau))
+        held = math.sqrt(sum((sample * gain * (math.exp(-since_hold_az / tau)
+                                              - math.exp(-since_hold_decision / tau))) ** 2
+                             for sample, gain, tau in held_gates.values()))
         terms = {
             "line_uv": 1e6 * math.sqrt(line) * to_input,
             "ramp_voltage_uv": 1e6 * math.sqrt(voltage) * to_input,
             "ramp_current_uv": 1e6 * math.sqrt(current) * ramp_to_input,
-            "held_sink_uv": 1e6 * abs(held),
+            "held_sink_uv": 1e6 * held,
         }
         terms["ramp_uv"] = math.hypot(terms["ramp_voltage_uv"], terms["ramp_current_uv"])
         per_code[label] = terms
