@@ -1,6 +1,6 @@
 kickback: victim code shift from columns that fire together
 * ---------------------------------------------------------------------------
-* kickback.sp: victim shift from 64 aggressors, held and shared bias
+* kickback.sp: victim shift from 64 aggressors, held bias
 * ---------------------------------------------------------------------------
 .include ../analog/col_sink.spice
 .include ../analog/col_cds.spice
@@ -19,17 +19,17 @@ save v(cmpo0) v(cmpo2) v(cmpo_lump) v(col2) v(xcol2.vrefh) v(ramp_far) v(vbn_far
 save v(xcol2.xsink.vbn_hold) v(vss_far) v(vdd_far) v(xbank.vrs) v(xbank.xbias.vbn_boost_b)
 save i(vsup_agg) i(vsup_lump)
 
-* Runs 1 to 3 hold the biases, runs 4 to 6 keep SMP on (shared bias). The
-* aggressors sit at dark in runs 1 and 4 and fire about 64 counts before
-* the victim; at 0.8 V (2, 5) and 0.4 V (3, 6) they fire after it, so those
-* runs differ by the aggressor lines' level alone.
+* The aggressors sit at dark in run 1 and fire about 64 counts before the
+* victim; at 0.8 V (2) and 0.4 V (3) they fire after it, so those runs
+* differ by the aggressor lines' level alone. kickback_shared.sp repeats
+* them with SMP held on.
 set half = "$&vhalf"
 set tramp = "$&tramp"
 set t0 = "$&t0"
 set t504 = "$&t504"
 set tavg1 = "$&tavg1"
 set tavg2 = "$&tavg2"
-foreach run 1 2 3 4 5 6
+foreach run 1 2 3
   if $run = 1
     alterparam agg_dv = 0
     alterparam smp_hold = 0
@@ -41,18 +41,6 @@ foreach run 1 2 3 4 5 6
   if $run = 3
     alterparam agg_dv = 0.4
     alterparam smp_hold = 0
-  end
-  if $run = 4
-    alterparam agg_dv = 0
-    alterparam smp_hold = 1
-  end
-  if $run = 5
-    alterparam agg_dv = 0.8
-    alterparam smp_hold = 1
-  end
-  if $run = 6
-    alterparam agg_dv = 0.4
-    alterparam smp_hold = 1
   end
   reset
   tran 0.2n $&tstop 0 1n
@@ -69,24 +57,18 @@ foreach run 1 2 3 4 5 6
     meas tran iagg avg i(vsup_agg) from=$tavg1 to=$tavg2
     meas tran ilump avg i(vsup_lump) from=$tavg1 to=$tavg2
   end
-  if $run = 4
-    meas tran agg when v(cmpo0)=$half rise=1 td=$tramp
-    meas tran lump when v(cmpo_lump)=$half rise=1 td=$tramp
-  end
 
   * late aggressors must not fire before the victim
   if $run ne 1
-    if $run ne 4
-      meas tran agg_peak max v(cmpo0) from=$tramp to=$victim
-      meas tran lump_peak max v(cmpo_lump) from=$tramp to=$victim
-      let late_peak = agg_peak
-      if lump_peak > late_peak
-        let late_peak = lump_peak
-      end
-      if late_peak > vhalf
-        echo "late aggressors fired before the victim in run $run"
-        quit 1
-      end
+    meas tran agg_peak max v(cmpo0) from=$tramp to=$victim
+    meas tran lump_peak max v(cmpo_lump) from=$tramp to=$victim
+    let late_peak = agg_peak
+    if lump_peak > late_peak
+      let late_peak = lump_peak
+    end
+    if late_peak > vhalf
+      echo "late aggressors fired before the victim in run $run"
+      quit 1
     end
   end
 
@@ -113,11 +95,8 @@ end
 * Crossing shifts in counts, with their signs. The measures are taken from
 * each run's own plot, since string copies keep only five digits.
 let shift_held = ({$plot_2}.victim - {$plot_1}.victim)/tcount
-let shift_shared = ({$plot_5}.victim - {$plot_4}.victim)/tcount
 let victim_shift_lsb = abs(shift_held)
-let victim_shift_shared_bias_lsb = abs(shift_shared)
 let victim_shift_signed_lsb = shift_held
-let victim_shift_shared_signed_lsb = shift_shared
 
 * Line term: the shift that 64 lines at 0.8 V cause against 64 at 0 V,
 * twice the 0.4 V to 0.8 V difference (the term is near linear). Firing
@@ -125,8 +104,6 @@ let victim_shift_shared_signed_lsb = shift_shared
 * line term taken out.
 let victim_line_lsb = 2*({$plot_2}.victim - {$plot_3}.victim)/tcount
 let victim_firing_lsb = shift_held*(-1) + victim_line_lsb
-let victim_line_shared_lsb = 2*({$plot_5}.victim - {$plot_6}.victim)/tcount
-let victim_firing_shared_lsb = shift_shared*(-1) + victim_line_shared_lsb
 
 let avss_step_mv = 1e3*({$plot_1}.vss_x - {$plot_2}.vss_x)
 let lumped_current_ratio = {$plot_1}.ilump/{$plot_1}.iagg
@@ -161,7 +138,6 @@ end
 let victim_crossing_code = ({$plot_1}.victim - t704)/tcount
 let aggressor_lead_counts = ({$plot_1}.victim - {$plot_1}.agg)/tcount
 let lumped_lead_counts = ({$plot_1}.victim - {$plot_1}.lump)/tcount
-let aggressor_lead_shared_counts = ({$plot_4}.victim - {$plot_4}.agg)/tcount
 
 * The figures are void unless every dark aggressor fired well before the
 * victim.
@@ -169,20 +145,16 @@ let lead_least = aggressor_lead_counts
 if lumped_lead_counts < lead_least
   let lead_least = lumped_lead_counts
 end
-if aggressor_lead_shared_counts < lead_least
-  let lead_least = aggressor_lead_shared_counts
-end
 if lead_least < 16
   echo "aggressors did not fire ahead of the victim"
   quit 1
 end
 
-print victim_shift_lsb victim_shift_shared_bias_lsb avss_step_mv lumped_current_ratio
-print victim_firing_lsb victim_line_lsb victim_firing_shared_lsb victim_line_shared_lsb
-print victim_shift_signed_lsb victim_shift_shared_signed_lsb
+print victim_shift_lsb avss_step_mv lumped_current_ratio
+print victim_firing_lsb victim_line_lsb victim_shift_signed_lsb
 print victim_col_step_mv ramp_step_mv held_vrefh_step_mv sink_gate_step_mv
 print vbn_step_mv vcas_step_mv vrs_step_mv avdd_step_mv
 print victim_col_drift_mv vbn_row_drift_mv vbn_shared_drift_mv vbn_row_start_mv vbn_boost_gate_v
-print victim_crossing_code aggressor_lead_counts lumped_lead_counts aggressor_lead_shared_counts
+print victim_crossing_code aggressor_lead_counts lumped_lead_counts
 .endc
 .end

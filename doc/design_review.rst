@@ -14,8 +14,10 @@ concrete cases through it by hand (headroom, range, stability and start-up at th
 the logic's sequences, the budgets) and reported only faults that they could show, each with its
 failing case. A second reading of the plan added two cases (K1, K2), and a review of the first
 landed circuits, with short simulations at one corner at a time, added C1 to C8. Later work that
-changed the plan was read the same way (V1). The plan was fixed after each reading and no limit
-was eased.
+changed the plan was read the same way (V1). A review of the complete first circuit, with row runs
+at a crossing of the specification's ranges, added D1 to D7, and a second reading of their fixes
+added E1 to E5. The held sink gates that answer D1 changed the architecture and were reviewed
+again (section 6). The plan was fixed after each reading and no limit was eased.
 
 Each finding below names the fix and the test or run that covers it. A cover marked *open* does
 not exist yet, and its item stands in signoff/pending. Figures are from the schematic.
@@ -204,3 +206,96 @@ The following table lists the findings on changes made after the first circuits 
        The bias_gen budget of 80 uA is met at tt (79.8 uA).
      - ``row.first_row_columns_converted`` (row ``startup``) and ``kickback.vbn_row_drift_mv``
        (row ``vbn_row_drift``, within 2 mV), with the idle sinks as devices.
+
+5. Findings on the complete first circuit
+=========================================
+
+The following table lists the findings on the complete first circuit and the second reading of
+their fixes (E1 to E5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - D1
+     - The reset step of bright lines reached every other column's sink through the shared VBN and
+       VCAS: 0.23 LSB for 64 lines at 0.8 V, about 1.1 LSB for a full bright frame. The kickback
+       bench printed the difference of the line and firing terms.
+     - Serious
+     - Each column holds both sink gates on its own caps from count 200 (phase SNK), and the sinks
+       return their current on their own ground SVSS (doc/notes/col_sink-line-levels.md). The
+       kickback bench prints the firing and line terms apart, for held and shared comparator bias.
+     - ``frame.frame_line_lsb`` (row ``frame_line``, at most 1 LSB, 0.25 printed as stretch);
+       ``kickback.victim_firing_lsb``, ``kickback.victim_line_lsb`` and the same in
+       ``kickback_shared``.
+   * - D2
+     - The noise estimate weighted RAMP and COL by the double-sampling difference alone up to
+       10 GHz and read 436 uV at fast_hot.
+     - Serious
+     - Each term is weighted by the transfer of its own phase in tools/noise.py, the ramp current
+       over its integration window, with the held sink's kT/C as a term.
+     - ``noise.input_noise_uv`` (row ``noise``) and tests/test_noise.py.
+   * - D3
+     - The sign-off's longest run was the two-row bench at 26 minutes, and the whole took 207
+       CPU-minutes on the schematic.
+     - Serious
+     - The kickback runs with shared comparator bias moved to their own bench. The row bench is
+       still one run of two rows. *Open*: splitting the power-up row from the converting row.
+     - The time of the sign-off run named in the README; signoff/pending.
+   * - D4
+     - bias_gen's three servo loops had no stability row.
+     - Minor
+     - A servo stability bench with 256 columns' hold caps on each line.
+     - ``servo_stb.phase_margin_deg`` (row ``servo_phase_margin``, at least 55 degrees).
+   * - D5
+     - The column offset was taken at tt alone.
+     - Minor
+     - ``make fpn-corners`` runs 30 samples at slow_cold and fast_hot.
+     - doc/crossings.rst.
+   * - D6
+     - At ss, 85 C, 1.62 V the row converted 6 of 8 columns (4 of 8 in the first row) with the dark
+       code at 15 (22).
+     - Serious
+     - *Open*: the delay bench prints the decision delay from dark to mid-scale on the bank's
+       ramp. It varies by about one count over the levels and the corners, so the dark code's
+       shift comes from elsewhere (see the row runs at the crossings in doc/crossings.rst).
+     - ``delay.delay_dark_counts`` and the rest of benches/delay.sp; ``make crossings``.
+   * - D7
+     - Every comparator fired for about 11 counts right after AZ opened.
+     - Minor
+     - PED rises one count after AZ opens (count 505), which keeps the comparators quiet at tt.
+       *Open*: at slow_cold and fast_hot the AZ switches' charge and the ramp's dip still take X
+       below its auto-zero level for about ten counts.
+     - ``delay.az_flips`` (row ``az_flips``, 0), pending at slow_cold and fast_hot.
+   * - E1
+     - A sink gate held from count 488 freezes its kT/C into the sample, and a VCAS branch of
+       3.75 uA needs three rows to charge 256 hold caps.
+     - Serious
+     - The hold ends at count 200, 304 counts before AZ opens. VCAS and VBN have start-up boosts,
+       and SNK is high while the logic is in reset.
+     - ``noise.held_sink_uv``; ``row.first_row_columns_converted`` (row ``startup``).
+   * - E2
+     - A stationary weighting of the ramp current's noise depends on where the sweep starts.
+     - Serious
+     - The ramp current's noise is weighted over its integration window.
+     - tests/test_noise.py.
+   * - E3
+     - Each direction of D6 costs another row.
+     - Serious
+     - The pedestal's timing was moved instead (D7); D6 stays open.
+     - As D6.
+   * - E4
+     - A power-up row that waits for VRS becomes about 20 us of simulation.
+     - Serious
+     - *Open*: no fast-settle mode of VRS yet.
+     - signoff/pending.
+   * - E5
+     - Low-impedance drive alone would need about 1.1 nF on VBN and as much on VCAS.
+     - Minor
+     - Not taken: the held gates answer D1 without it.
+     - As D1.
