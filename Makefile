@@ -16,15 +16,17 @@ build/rtl/row_logic: $(RTL) benches/logic/row_logic.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-# column core GDS
+# column core GDS and its extracted cells
 layout:
 	python3 layout/column.py build/gds
+	python3 layout/extracted.py
 
 # tests of the project's own measurement scripts
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
 test: rtl layout unit
+	signoff run signoff/column.toml
 	signoff run $(CONFIG)
 
 # ---------------------------------------------------------------------------
