@@ -5,7 +5,9 @@ columns of 10-bit single-slope ADCs on SKY130 (1.8 V) with one production-trimme
 takes the delta-reset sample of a 3T pixel that arrives through a bump from the sensor chip and
 converts it within one 10.8 us row (3072 rows at 30 fps) for under 30 uW. The comparator biases are
 sampled onto each column's own capacitors and isolated during conversion, so the columns that fire
-together cannot move other columns' codes through a shared bias net.
+together cannot move other columns' codes through a shared bias net. The column sink holds its own
+gates in the same way, early in the row, and returns the line current on a ground of its own, so
+the levels of the other lines do not reach a column either.
 
 ## 1. Block diagram
 
@@ -13,7 +15,7 @@ The signal chain of one column and the shared blocks are shown below.
 
 ```
  sensor chip                          column c of 256, 55 um pitch                    shared, once
- 3T pixel -- 169 mm line -- bump -- COL --+-- col_sink   15 uA cascoded sink, PRE pull-down
+ 3T pixel -- 169 mm line -- bump -- COL --+-- col_sink   15 uA cascoded sink, gates held (SNK), PRE, SVSS
                                           +-- Cs 200 fF --+
                                  RAMP ------- Cr 200 fF --+-- X -- col_cmp -- CMPO -- col_latch[9:0]
                                                               |   auto-zeroed OTA, CS stage
@@ -24,9 +26,28 @@ The signal chain of one column and the shared blocks are shown below.
  logic      seq (row phases), gray_cnt (10 bit, 160 MHz), col_latch x256, readout (clock-gated)
 ```
 
-The analog blocks are hand-written ngspice subcircuits under analog/, one block a file. The levels
-column.spice and bank8.spice hold no devices of their own. The conversion control is synthesisable
+The analog blocks are hand-written ngspice subcircuits under analog/, one block a file, and the
+column core is drawn by layout/column.py (gdstk). The levels column.spice and bank8.spice join the
+blocks with the bank's rails and lumped loads. The conversion control is synthesisable
 SystemVerilog under rtl/.
+
+The row phases that seq decodes are given in the following table, in counts of 6.25 ns.
+
+| Counts | Phase |
+|---|---|
+| 0-47 | PRE pulls every line down; RRST holds RAMP at VRS_AZ |
+| 48-199 | SEL on; SNK samples the sink gates; SMP and AZ on |
+| 200 | SNK off: each sink holds its gates |
+| 488 | SMP off: comparator biases held |
+| 504 | AZ off: signal level stored on Cs |
+| 505 | PED steps RAMP up to VRS (pedestal) |
+| 512-591 | pixel reset (RST) |
+| 680 | RRST off: the ramp falls, 24 counts before code 0 |
+| 704-1727 | gray_cnt counts 0 to 1023; each latch closes on its CMPO edge |
+| 1727 | XFER loads the readout register |
+
+The macro has two analog grounds. AVSS returns the comparators', ramp's and bias block's currents,
+and SVSS returns the 256 line currents (about 3.8 mA, which change with the image).
 
 ## 2. Results
 
@@ -100,7 +121,10 @@ below.
 | Command | What it does |
 |---|---|
 | `make` | builds the logic and runs the row bench at typical, printing each column's input and code |
-| `make test` | what CI runs: the tests of the project's scripts, then `signoff run signoff/reaslope.toml` |
+| `make test` | what CI runs: the layout, the tests of the project's scripts, then `signoff run` on each configuration in signoff/ |
+| `make layout` | draws the column core into build/gds/ |
+| `make fpn-corners` | the FPN bench's 30 mismatch samples at slow_cold and fast_hot, outside CI |
+| `make crossings` | the block benches and the row bench at the crossings of the specification's ranges, outside CI (doc/crossings.rst) |
 
 The project needs the `signoff` command, the project's sign-off tool, installed on this machine. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim
@@ -111,3 +135,5 @@ PDK under $PDK_ROOT.
 
 - doc/design_review.rst: the findings of the design reviews, their fixes and the runs that cover them.
 - doc/notes/: one note for each design failure met, with its cause and fix.
+- doc/crossings.rst: the benches at the crossings of the specification's ranges, and FPN at the extreme corners.
+- doc/column_layout.png: the drawn column core, made by layout/plot.py.
