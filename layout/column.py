@@ -462,14 +462,17 @@ class CapRow:
             x += size + 0.28 + gap
         self.x_end = x - gap
 
-    def draw(self, block, row):
+    def draw(self, block, row, above=None):
+        """Risers to the row's channel; top plates named in above rise on
+        met4 over the row to the channel of that other row instead."""
+        above = above or {}
         y_top = self.y_top
         for x, top_net, bottom_net, size in self.caps:
             y0 = y_top - 0.14 - size
             mim(block, x, y0, size, top=2.0)
             centre = x + size / 2
             block.rect(MET4, centre - 0.3, y0 + size / 2, centre + 0.3, y_top)
-            cap_to_track(block, row, centre, y_top, top_net, MET4)
+            cap_to_track(block, above.get(top_net, row), centre, y_top, top_net, MET4)
             cap_to_track(block, row, x + size - 0.6, y_top - 0.14, bottom_net, MET3)
 
 
@@ -498,9 +501,9 @@ def stack(block, strips_by_row, x0, y0, ports, orders, reach=None, last=(), shor
             nets_by_row[index].add("VSS")
         if "n" in wells:
             nets_by_row[index].add("VDD")
-    if reach:
-        for net, _ in reach:
-            nets_by_row[0].add(net)
+    reach = [(point + (0,))[:3] for point in reach or ()]
+    for net, _, index in reach:
+        nets_by_row[index].add(net)
     shared = sorted(n for n in set.union(*nets_by_row)
                     if sum(n in nets for nets in nets_by_row) > 1)
     link_x = {net: 0.5 + index * 0.8 for index, net in enumerate(shared)}
@@ -515,8 +518,8 @@ def stack(block, strips_by_row, x0, y0, ports, orders, reach=None, last=(), shor
         for net, x in link_x.items():
             if net in nets_by_row[index]:
                 row.reach(net, x)
-        if index == 0 and reach:
-            for net, x in reach:
+        for net, x, target in reach:
+            if target == index:
                 row.reach(net, x)
         mine = [n for n in ports if n in nets_by_row[index] and n not in labelled]
         labelled.update(mine)
@@ -622,13 +625,18 @@ def col_cmp():
     caps = CapRow([("hold", "VSS", 7.0), ("out", "VSS", 3.5),
                    ("gate", "out", 5.0), ("band_hold", "VSS", 31.6)], 0.5, None)
     ports = ["X", "VREFH", "VBTH", "VBCH", "AZ", "AZB", "CMPO", "VDD", "VSS"]
-    orders = [["X", SPACE, "VSS", "out", "tail", "mir", "VREFH", "VBTH", "VDD", "hold", "band_hold", "gate"],
-              ["VSS", "VBCH", "hold", "VDD", "sink", "cs"],
+    # Held biases above VDD and beside the band-limit hold, away from out,
+    # tail, mir and hold, which all step when the comparator fires.
+    orders = [["X", SPACE, "VSS", "out", "tail", "mir", "VDD", "VREFH", "VBTH", "band_hold", "hold"],
+              ["VSS", "VBCH", "VDD", "hold", "sink", "cs"],
               None]
-    rows = stack(block, [analog, output, drivers], 4.5, 0.0, ports, orders,
-                 reach=caps.points, short=["X"])
+    # The coupling cap's top plate rises on met4 straight to gate in the
+    # output row, so gate needs no track in the analog row nor a link.
+    reach = [(net, x, 1 if net == "gate" else 0) for net, x in caps.points]
+    rows = stack(block, [analog, output, drivers], 5.3, 0.0, ports, orders,
+                 reach=reach, short=["X", "VREFH", "VBTH", "VBCH"])
     caps.y_top = rows[0].tap_y0 - 1.0
-    caps.draw(block, rows[0])
+    caps.draw(block, rows[0], above={"gate": rows[1]})
 
     # Met4 shield over X and the VSS track beside it, tied by its own via
     # stack past the end of X. The row is placed so that X lies between the
