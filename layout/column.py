@@ -593,17 +593,19 @@ def col_cmp():
         *mirror,
         device("nfet", 4.4, 2.0, "tail", "VBTH", "VSS", nf=2),
     ]
+    # cs stage and output NOR clustered about the well edge, so cs and
+    # CMPO stay short
     output = [
-        device("nfet", 0.42, 1.0, "CMPO", "cs", "VSS"),
-        device("nfet", 0.42, 0.15, "CMPO", "az_gate", "VSS"),
         device("nfet", 2.0, 2.0, "sink", "VBCH", "VSS"),
-        device("nlvt", 1.0, 1.0, "cs", "hold", "sink"),
+        device("nlvt", 1.0, 1.0, "sink", "hold", "cs"),
         device("nlvt", 4.0, 0.5, "VDD", "hold", "cs", nf=2),
-        device("nlvt", 0.42, 0.35, "gate", "az_gate", "cs", gap=1.4),
-        device("plvt", 2.0, 1.0, "cs", "gate", "VDD"),
+        device("nfet", 0.42, 0.15, "VSS", "az_gate", "CMPO"),
+        device("nfet", 0.42, 1.0, "CMPO", "cs", "VSS"),
+        device("nlvt", 0.42, 0.35, "cs", "az_gate", "gate", gap=1.4),
         device("pfet", 0.42, 0.35, "gate", "azb_gate", "cs"),
-        device("pfet", 2.0, 0.35, "pn", "az_gate", "VDD"),
+        device("plvt", 2.0, 1.0, "cs", "gate", "VDD"),
         device("pfet", 2.0, 0.35, "CMPO", "cs", "pn"),
+        device("pfet", 2.0, 0.35, "pn", "az_gate", "VDD"),
     ]
     drivers = [
         device("nfet", 0.42, 0.15, "azb_inner", "AZ", "VSS"),
@@ -628,7 +630,7 @@ def col_cmp():
     # Held biases above VDD and beside the band-limit hold, away from out,
     # tail, mir and hold, which all step when the comparator fires.
     orders = [["X", SPACE, "VSS", "out", "tail", "mir", "VDD", "VREFH", "VBTH", "band_hold", "hold"],
-              ["VSS", "VBCH", "VDD", "hold", "sink", "cs"],
+              ["cs", "VSS", "VBCH", "VDD", "CMPO", "gate", "hold", "sink"],
               None]
     # The coupling cap's top plate rises on met4 straight to gate in the
     # output row, so gate needs no track in the analog row nor a link.
