@@ -112,10 +112,10 @@ XMpvcas_cas    VCAS         pbias_cas    vcas_top     VDD          sky130_fd_pr_
 XMvcas         VCAS         VCAS         vcas_src     VSS          sky130_fd_pr__nfet_g5v0d10v5 W=4     L=1     ad=1.16  as=1.16  pd=8.58   ps=8.58   mult={n_unit} m={n_unit}
 XRvcas         vcas_src     VSS          VSS          sky130_fd_pr__res_high_po_0p35 l=59.2 mult={n_unit} m={n_unit}
 
-* VCAS start-up boost, as for VBN: the 256 hold caps (128 pF) would take
-* the 3.75 uA branch some 40 us to charge. The sense device has 1/10 of the
-* diode's W/L on the same source, so it drops its 0.25 uA pull-up once
-* VCAS is within some 30 mV of its level.
+* VCAS start-up boost, as for VBN, for the 256 held cascode gates. The
+* sense device has 1/10 of the diode's W/L on the same source, so it drops
+* its 0.25 uA pull-up about 0.1 V below the level, and the branch's own
+* 3.75 uA does the rest.
 XMvcas_sense   vcas_sense   VCAS         vcas_src     VSS          sky130_fd_pr__nfet_g5v0d10v5 W=0.42  L=1.05  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}
 XMvcas_pull    vcas_sense   pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_unit} m={n_unit}
 XMvcas_inv_n   vcas_boost_b vcas_sense   VSS          VSS          sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   mult={n_unit} m={n_unit}

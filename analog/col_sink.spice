@@ -40,7 +40,8 @@ XIs4 snk_gate  snk_inner VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 a
 XSn  VBN  snk_gate  vbn_hold  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
 XSp  VCAS snk_inner vcas_hold VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
 
-* 0.5 pF each, the VBN one beside the source's own 0.55 pF of gate
-XCn  vbn_hold  VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 mult={n_unit} m={n_unit}
-XCp  vcas_hold VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 mult={n_unit} m={n_unit}
+* The source's own 0.55 pF of gate holds VBN. The cascode gate is small, so
+* 0.1 pF holds VCAS. Larger caps left the 256 held gates uncharged in the
+* first rows after power-up (doc/notes/col_sink-line-levels.md).
+XCp  vcas_hold VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 mult={n_unit} m={n_unit}
 .ends col_sink

@@ -678,8 +678,8 @@ def col_sink():
     row = Row(block, 2.0, 0.0).place(strips)
     row.taps()
 
-    # hold caps under the source and the cascode, bottom plates on VSS
-    caps = [("vbn_hold", "VSS", 16.0), ("vcas_hold", "VSS", 16.0)]
+    # cascode hold cap under the row, bottom plate on VSS
+    caps = [("vcas_hold", "VSS", 7.0)]
     holds = CapRow(caps, 1.5, row.tap_y0 - 1.0)
     for net, x in holds.points:
         row.reach(net, x)

@@ -47,14 +47,15 @@ abr_hv [sel_d srst_d] [SEL_DRIVE RST_DRIVE] bridge_hv
 .model bridge_hv  dac_bridge(out_low=0 out_high=5.0 out_undef=0 t_rise=20n t_fall=20n)
 .ends row_control
 
-* board supplies from 0 V and the bench clock and power-on reset
-.subckt row_supplies AVDD DVDD VPIX IREF CLK_A POR_A
-Vavdd   avdd_board 0 pwl(0 0 {tramp} {vdd})
+* board supplies, from 0 V or (start=1) from their levels, and the bench
+* clock and power-on reset
+.subckt row_supplies AVDD DVDD VPIX IREF CLK_A POR_A start=0
+Vavdd   avdd_board 0 pwl(0 {start*vdd} {tramp} {vdd})
 Xfeed_a avdd_board AVDD board_feed
-Vdvdd   dvdd_board 0 pwl(0 0 {tramp} {vdd})
+Vdvdd   dvdd_board 0 pwl(0 {start*vdd} {tramp} {vdd})
 Xfeed_d dvdd_board DVDD board_feed
 Cdec_d  DVDD 0 1n
-Vvpix   VPIX 0 pwl(0 0 {tramp} {vpix})
+Vvpix   VPIX 0 pwl(0 {start*vpix} {tramp} {vpix})
 Xiref   IREF 0 board_iref
 Vclk    CLK_A 0 pulse(0 {vdd} 1n 0.2n 0.2n {tcount/2-0.2n} {tcount})
 Vpor    POR_A 0 pwl(0 {vdd} {tpor} {vdd} {tpor+0.2n} 0)

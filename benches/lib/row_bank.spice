@@ -1,32 +1,24 @@
-row: eight columns over two rows from power-up
 * ---------------------------------------------------------------------------
-* row.sp: whole bank converting two rows from power-up
+* row_bank.spice: bank, logic and sensor of the row benches
 * ---------------------------------------------------------------------------
-.include ../analog/column.spice
-.include ../analog/bank8.spice
-.include lib/pixel.spice
-.include lib/line.spice
-.include lib/supply.spice
-.include lib/row_control.spice
+* Body of the row decks, completed by tools/row.py with the corner header,
+* the cells, the supply start, tramp and tpor, and the measures.
 
 .param tcount  = 6.25n
 .param trow    = {1728*tcount}
-.param tramp   = 2u
-.param tpor    = 2.997u
 .param tstart  = {tpor + 4n - tcount}
-.param tstop   = {tstart + 2*trow + 20n}
+.param tstop   = {tstart + trow + 20n}
 
 * photocurrent for 1 mV at COL over the 2.4 us window (tt calibration)
 .param ipermv  = 0.762n
 .csparam tstop  = {tstop}
 .csparam tstart = {tstart}
-.csparam trow   = {trow}
 .csparam tcount = {tcount}
 
 * ---------------------------------------------------------------------------
-* Supplies from 0 V, conversion logic and trim code 16
+* Supplies, conversion logic and trim code 16
 * ---------------------------------------------------------------------------
-Xsupply avdd dvdd vpix iref clk_a por_a row_supplies
+Xsupply avdd dvdd vpix iref clk_a por_a row_supplies start={supply_start}
 Xlogic  clk_a por_a cmpo0 cmpo1 cmpo2 cmpo3 cmpo4 cmpo5 cmpo6 cmpo7
 +       dvdd pre snk_line az_line azb_line smp_line smpb_line ped_line rrst_line rrstb_line
 +       sel_drive rst_drive photo row_control
@@ -36,7 +28,8 @@ Xtie_lo 0 0 dvdd dvdd tie_hi_unused trim_lo sky130_fd_sc_hd__conb_1
 * ---------------------------------------------------------------------------
 * Sensor: row driver, 3T pixels at the far end of 169 mm lines
 * ---------------------------------------------------------------------------
-* The sensor's RST is the array reset during power-up, then the row reset.
+* The sensor's RST is the array reset while the logic is in reset, then the
+* row reset.
 Rsel   sel_drive sel_hv 2k
 Rrst   rst_drive rst_hv 2k
 
@@ -80,16 +73,13 @@ save v(col0) v(col1) v(col2) v(col3) v(col4) v(col5) v(col6) v(col7) v(ramp_far)
 tran 2n $&tstop 0 2n
 
 * COL at the signal sample (AZ off, count 504) and settled after the reset
-* (count 1700), both rows
-foreach row 1 2
-  let tsig = tstart + ($row - 1)*trow + 504*tcount + 3n
-  let trst = tstart + ($row - 1)*trow + 1700*tcount
-  foreach col 0 1 2 3 4 5 6 7
-    meas tran sig_r{$row}_c{$col} find v(col{$col}) at=$&tsig
-    meas tran rst_r{$row}_c{$col} find v(col{$col}) at=$&trst
-    let in_r{$row}_c{$col}_mv = 1e3*(rst_r{$row}_c{$col} - sig_r{$row}_c{$col})
-    print in_r{$row}_c{$col}_mv
-  end
+* (count 1700)
+let tsig = tstart + 504*tcount + 3n
+let trst = tstart + 1700*tcount
+foreach col 0 1 2 3 4 5 6 7
+  meas tran sig_c{$col} find v(col{$col}) at=$&tsig
+  meas tran rst_c{$col} find v(col{$col}) at=$&trst
+  let in_r1_c{$col}_mv = 1e3*(rst_c{$col} - sig_c{$col})
+  print in_r1_c{$col}_mv
 end
 .endc
-.end
