@@ -299,3 +299,52 @@ their fixes (E1 to E5).
      - Minor
      - Not taken: the held gates answer D1 without it.
      - As D1.
+
+6. Review of the held sink gates
+================================
+
+The held sink gates, their phase SNK, the VCAS start-up boost and the sinks' own ground SVSS
+changed the architecture, so they were read by one reviewer with no part in them, who ran the
+sink, frame, kickback and row benches and scratch decks of 256 held sinks from power-up. The
+following table lists the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - H1
+     - With 0.5 pF on each held gate, VCAS and VBN drove 256 x 0.5 pF and about 269 pF. The VCAS
+       boost's sense device shares the source resistor and lets go about 0.1 V below the level,
+       and the branch's 3.75 uA charges only inside the SNK windows. At slow_cold the held sink
+       carried 0.05 uA in the first row after power-up and 4.8 uA in the second; the row bench
+       converted 4 of 8 columns in the first row and 7 of 8 in the second.
+     - Serious
+     - VBN is held on the source's own gate and VCAS on 0.1 pF, which the branches charge while
+       the logic is in reset. On the same scratch deck the held sink then carries 19.6, 16.3 and
+       15.8 uA in rows 1 to 3 at slow_cold. The boost's comment gives its true threshold.
+     - ``row.first_row_columns_converted`` (row ``startup``) at every corner.
+   * - H2
+     - bank8's 248 idle sinks sit with their lines at SVSS, so the row and trim benches carry
+       1/32 of the real SVSS current and leave out the idle sinks' charge cycling on VBN and VCAS
+       at count 48.
+     - Minor
+     - *Open*: bank8's idle sinks on a lumped line, as in the kickback bank.
+     - The kickback and frame benches model both.
+
+The reviewer's cases that held: the sink current with SNK high (15.11 to 15.27 uA over seven
+corners); the switches' charge when SNK falls (-0.2 to -0.37 % of the sink current); droop over the
+hold at 85 C (at most 0.05 %); the PMOS VCAS switch at 1.62 V and -20 C; the full-frame line term
+(0.049 LSB at slow_cold, 0.092 at ss, 85 C, 1.62 V); the kickback figures at slow_cold (victim shift
+0.013 LSB); a column's own reset step into its own held gates (a gain of -0.16 to -0.22 % that bends
+by about 0.3 LSB end to end, with 0.5 pF holds); the held sink's kT/C left after the 304 counts
+(under 0.5 uV); the SVSS drop against VBN (the far sink 6 to 7 % low, as on the shared AVSS before);
+the boosts, which fire only in the first rows; and the CPU time of the new benches (none over 12
+minutes alone). These figures were taken with the 0.5 pF holds, before the fix of H1. With the
+smaller holds the same scratch deck gives a self-step of -428 nA for a 0.75 V step at tt, against
+-210 nA before, still a gain term of about 0.3 % that trim takes up. The sign-off run named in the
+README gives the frame and kickback figures of the committed circuit.

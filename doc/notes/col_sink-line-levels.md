@@ -20,6 +20,12 @@ lines stepping 0.1 V against 1.0 V at the reset, scaled to 1.0 V) at tt on the s
 | 2 | both gates held per column | 0.59 | The far AVSS rose 0.3 mV after the reset step, because each bright column's own step raised its own held gates and so its current (about 70 uA for the frame). Every held VREFH, stored on AVSS, rose with it. |
 | 3 | as 2, the sinks returning their current on a ground of their own (SVSS) | 0.0098 | |
 
+A review of the change found that the first rows after power-up failed with 0.5 pF on each held
+gate. VBN and VCAS then had to charge 256 hold caps, the VCAS boost let go about 0.1 V below its
+level, and at slow_cold the held sinks carried 0.05 uA in row 1 and 4.8 uA in row 2. VBN is now held
+on the source's own 0.55 pF of gate and VCAS on 0.1 pF, and a scratch deck of 256 held sinks from
+power-up then gives 19.6, 16.3 and 15.8 uA in rows 1 to 3 at slow_cold (schematic, commit 45d6ef4).
+
 The held gates freeze their kT/C and switch charge at count 200. COL follows within the line's
 0.36 us time constant, well before AZ opens at count 504, so double sampling removes them. The
 VCAS branch now charges 256 hold caps at power-up, so bias_gen has a start-up boost on VCAS as it
