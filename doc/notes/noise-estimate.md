@@ -113,8 +113,13 @@ input, run on clean copies of commit 59d2913. The columns "before" hold the bias
 Every term peaks at full scale (code 1023). The row is met at every corner. The schematic's aim of
 about 360 uV, which leaves room for C_X up to 450 fF on the extracted column, is missed at fast_hot
 by 20 uV. The loop band is 4.0, 3.6 and 4.0 MHz and C_X/Cs is 2.04, 2.03 and 2.05 at tt, slow_cold
-and fast_hot. The held gates freeze 71 uV (VBN) and 96 uV (VCAS) at tt, and COL moves 2.6 mV and
-0.064 mV per mV of them with a time constant of 0.40 us, so 1.7 uV is left by the decision.
+and fast_hot. In these runs the held gates freeze 71 uV (VBN) and 96 uV (VCAS) at tt, and COL moves
+2.6 mV and 0.064 mV per mV of them with a time constant of 0.40 us, so 1.7 uV is left by the
+decision.
+
+Commit 8a4aeb1 holds VBN on the source's own gate and VCAS on 0.1 pF. On a clean copy of it the
+bench reads 318.5, 255.7 and 379.4 uV at tt, slow_cold and fast_hot (schematic). The held gates then
+freeze 146 uV and 195 uV at tt, and held_sink_uv is 3.6 uV at each corner.
 
 With the earlier method, which weighted RAMP and COL by the double-sampling difference alone up to
 10 GHz, the bench read 379, 322 and 436 uV at commit 3faa0cd, and the sign-off run of fa56a8f read
