@@ -171,6 +171,11 @@ the keys out, and the last explains the supply figure:
   differs from the single 4.4 um device of the schematic. With the two fingers replaced by one
   4.4 um device in the extracted netlist, cmp_tran gives 7.31 uA and a crossing delay 4 ns shorter.
 
-The kickback deck runs 16.8 us of simulated time (three runs of 5.6 us). Run at the same time on
-the same load, it took 399 s on the schematic and 582 s on the extracted cells (layout at 65f1462),
-that is 0.40 and 0.58 minutes per simulated microsecond.
+The kickback deck runs 16.8 us of simulated time (three runs of 5.6 us). Each pair below was run
+at the same time on the same load, so the two columns of a line compare, while the lines differ
+with the machine's load.
+
+| Extracted layout | Schematic (s) | Extracted (s) | Schematic (min/us) | Extracted (min/us) |
+|---|---|---|---|---|
+| 65f1462 | 399 | 582 | 0.40 | 0.58 |
+| 9ad4f23 | 343 | 524 | 0.34 | 0.52 |
