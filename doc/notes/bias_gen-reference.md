@@ -2,7 +2,8 @@
 
 ## 1. Design
 
-The IREF pin is the gate of Min (nfet_01v8 W=11 L=16), which takes 9 uA near the
+The IREF pin is the gate of Min (a stack of four nfet_01v8 W=12.5 L=16 units since commit
+79c5c04, with the W/L of one unit), which takes 9 uA near the
 zero-temperature-coefficient point of its Vgs, so the pin and the board source's shunt loss stay
 flat over temperature. Its size is set by flicker noise (bias_gen-noise.md). An LVT cascode on Min's drain is driven by a one-transistor error
 amplifier (Mamp) that holds the drain at Mamp's Vgs, and two copies of Min under the same

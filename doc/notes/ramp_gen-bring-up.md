@@ -4,11 +4,12 @@
 
 The trimmed current IRAMP is integrated on C_int (20 pF, four 5 pF cap_mim_m3_1 units) placed
 from RAMP back to the inverting input of a two-stage Miller amplifier. The first stage is an
-NMOS pair (W=40 L=2) with a 10 uA tail mirrored from VB_OP and an LVT PMOS mirror. The second
+NMOS pair with a tail mirrored from VB_OP and an LVT PMOS mirror (20 uA since commit 79c5c04,
+doc/notes/noise-ramp-margin.md). The second
 stage is an LVT PMOS common source (W=160 L=1) on a 100 uA NMOS sink (W=960 L=3). The sink is
 biased from a local 5 uA diode at an eighth of the current density of the VB_OP diode, so that
-it stays saturated near the bottom of the span. Compensation is Cc = 4 pF (MIM) in series with
-Rz of about 7 kohm (res_high_po). A transmission gate shorts C_int while RRST is high, and two
+it stays saturated near the bottom of the span. Compensation is a MIM Cc in series with a
+res_high_po Rz (8 pF and half the Rz since commit 79c5c04, for the same crossover). A transmission gate shorts C_int while RRST is high, and two
 more select VRS_AZ (PED low) or VRS (PED high) for the non-inverting input. Every gate is
 driven by the block's own inverters.
 
