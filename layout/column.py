@@ -678,9 +678,11 @@ def col_sink():
     row = Row(block, 2.0, 0.0).place(strips)
     row.taps()
 
-    # cascode hold cap under the row, bottom plate on VSS
+    # cascode hold cap under the cascode, bottom plate on VSS
+    cascode = row.groups[2]
+    centre = (cascode[1] + cascode[2]) / 2
     caps = [("vcas_hold", "VSS", 7.0)]
-    holds = CapRow(caps, 1.5, row.tap_y0 - 1.0)
+    holds = CapRow(caps, centre - 3.5, row.tap_y0 - 1.0)
     for net, x in holds.points:
         row.reach(net, x)
     row.channel(order=["vbn_hold", "vcas_hold", "VSS", "src_drain", "COL", "PRE",
