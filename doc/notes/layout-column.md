@@ -15,14 +15,14 @@ cds_ratio row and the planted pair fault) ahead of the main configuration.
 
 ## 1. Cells
 
-The table gives each cell as drawn at commit 9ad4f23, with `signoff run signoff/column.toml`.
+The table gives each cell as drawn at commit 600a2ba, with `signoff run signoff/column.toml`.
 
 | Cell | Width (um) | Height (um) | Area (um2) | DRC | LVS |
 |---|---|---|---|---|---|
 | col_cds | 44.06 | 31.82 | 1402 | clean | match |
 | col_sbias | 52.04 | 27.65 | 1439 | clean | match |
 | col_cmp | 53.13 | 65.81 | 3497 | clean | match |
-| col_sink | 43.35 | 29.69 | 1287 | clean | match |
+| col_sink | 43.35 | 20.69 | 897 | clean | match |
 
 ## 2. Structures
 
@@ -57,22 +57,22 @@ the well edge, with `cs` the lowest track of its channel.
 
 ### 2.3 col_sink
 
-col_sink is drawn from the netlist of commit a5ccf8b. Its ports are listed below, all labelled
-on met2 at the left end of their tracks.
+col_sink is drawn from the netlist of commit 45d6ef4. Its ports are listed below, all labelled on
+met2 at the left end of their tracks.
 
 | Port | Connects to |
 |---|---|
 | COL | cascode and precharge drains |
-| VBN | XSn, sampled onto XCn for the source gate |
-| VCAS | XSp, sampled onto XCp for the cascode gate |
+| VBN | XSn, sampled onto the source's own gate |
+| VCAS | XSp, sampled onto XCp (0.1 pF) for the cascode gate |
 | PRE | precharge gate |
 | SNK | SNK driver input |
 | VDD | SNK driver, XSp body |
-| VSS | source, precharge, hold cap bottom plates, substrate |
+| VSS | source, precharge, hold cap bottom plate, substrate |
 
 One row holds XSn, the source XMsrc (four 4 um fingers), the cascode XMcas (four thick-oxide
-fingers), the precharge XMpre, the SNK driver and XSp. XCn lies under the source and XCp under the
-cascode, bottom plates on VSS. The hold tracks are the lowest in the channel, next to VSS.
+fingers), the precharge XMpre, the SNK driver and XSp. XCp lies under the cascode, bottom plate on
+VSS. The hold tracks are the lowest in the channel, next to VSS.
 
 ## 3. Extracted cells for the levels above
 
@@ -85,7 +85,7 @@ failed extraction or a missing `signoff` fails the step (tests/test_extracted.py
 
 With the extracted cells under their `extracted` keys, the kickback bench gives
 lumped_current_ratio = 62.00 for the instance of column with mult=62 (kickback, tt, layout at
-9ad4f23), inside the row kickback_lumped (61 to 63).
+600a2ba, analog/ at 45d6ef4), inside the row kickback_lumped (61 to 63).
 
 ## 4. Failures met and their fixes
 
@@ -104,6 +104,7 @@ extracted keys. All of them pass now.
 | col_cmp | npc.2 | npc spacing 0.25 um | one npc box per gate contact | one npc strip per diffusion |
 | col_cmp | LVS | two extra lvt devices | dummies with drain and source on `out` and gate on a rail are not dropped | each dummy a lone gate with every terminal on its rail |
 | col_sink | LVS | ports SNK and VDD not labelled (commit 9a6b084 against the netlist of a5ccf8b) | three-device layout of the old netlist | cell redrawn with the held gates (commit c28ba3c) |
+| col_sink | placement | 0.1 pF VCAS hold cap under XSn and the source (commit 45d6ef4) | cap row started at the cell's left edge | cap centred under the cascode (commit 600a2ba) |
 | col_cmp | LVS | `gate` shorted to VSS (first cut of c039836) | XCc's met4 riser crossed the met4 shield over X | shield tied by its own via stack, no riser under X |
 | col_cmp | via2.4 | met2 enclosure of the shield tie's via2 | via2 on the bare 0.26 um VSS track | 0.5 by 0.4 um met2 pad |
 | col_cmp | fault | planted pair fault stopped the build, not LVS | swapping the first two gates moved X over a riser | fault swaps the last two gates |
@@ -131,6 +132,9 @@ equal parts, so they leave cx_over_cs almost unchanged.
 Every figure below is from `signoff sim` at tt unless a corner is named. The schematic runs use
 analog/ and benches/ at commit fb57941, and the extracted runs use the same files with col_sink,
 col_cds, col_cmp and col_sbias replaced by their extracted netlists from the layout at 9ad4f23.
+These runs hold col_sink with both 0.5 pF hold caps, as before commit 45d6ef4. With the sink of
+45d6ef4 drawn at 600a2ba, the sink bench gives the same sink_ua (15.214 uA) and pre_far_mv of
+83.59 mV on the schematic and 84.63 mV extracted.
 
 | Bench | Figure | Schematic | Extracted | Row |
 |---|---|---|---|---|
@@ -178,4 +182,4 @@ with the machine's load.
 | Extracted layout | Schematic (s) | Extracted (s) | Schematic (min/us) | Extracted (min/us) |
 |---|---|---|---|---|
 | 65f1462 | 399 | 582 | 0.40 | 0.58 |
-| 9ad4f23 | 343 | 524 | 0.34 | 0.52 |
+| 600a2ba (analog/ and benches/ at 45d6ef4) | 388 | 543 | 0.38 | 0.54 |
