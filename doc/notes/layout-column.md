@@ -167,10 +167,10 @@ the keys out, and the last explains the supply figure:
 - cmp_stb probes `@m.xcmp.xm1` and `@m.xcmp.xm3` by name. The extracted netlist has Magic's device
   names and the pair as two fingers, so the deck stops and the phase margin is not measured.
 - The decision delay grows by 36 ns in cmp_tran and by 8.3 counts in the delay bench, which moves
-  the delay bench's dark code from 4.5 to 17.0, outside the dark_code row (1 to 7). Removing each net's wiring
-  from the extracted col_cmp in turn shortens cmp_tran's crossing delay by 12.3 ns (`out`),
-  9.9 ns (`gate`), 7.1 ns (`cs`) and 2.1 ns (CMPO). Removing all of col_cmp's wiring leaves
-  59.8 ns, the rest being the drawn devices and the other cells.
+  the delay bench's dark code from 4.5 to 17.0, outside the dark_code row (1 to 7). Removing each
+  net's wiring from the extracted col_cmp in turn shortens cmp_tran's crossing delay by 12.3 ns
+  (`out`), 9.9 ns (`gate`), 7.1 ns (`cs`) and 2.1 ns (CMPO). Removing all of col_cmp's wiring
+  leaves 59.8 ns, the rest being the drawn devices and the other cells.
 - The supply current is 0.45 uA lower because M0 is drawn as two 2.2 um fingers, whose model bin
   differs from the single 4.4 um device of the schematic. With the two fingers replaced by one
   4.4 um device in the extracted netlist, cmp_tran gives 7.31 uA and a crossing delay 4 ns shorter.
