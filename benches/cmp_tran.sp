@@ -107,11 +107,12 @@ tran 0.5n 11.8u 0 2n
 * ---------------------------------------------------------------------------
 * AZ opens at 4.15 us. The ideal crossing is where RAMP and COL have moved
 * back by equal and opposite amounts from their levels at that instant, so
-* that X is again at the level the auto-zero left.
+* that X is again at the level the auto-zero left. X is read for the
+* switch's charge 5 ns after AZ opens, before the pedestal at 4.156 us.
 meas tran col_az  find v(col)  at=4.149e-6
 meas tran ramp_az find v(ramp) at=4.149e-6
 meas tran x_az    find v(x)    at=4.149e-6
-meas tran x_hold  find v(x)    at=4.195e-6
+meas tran x_hold  find v(x)    at=4.155e-6
 let sum_move = v(ramp) - ramp_az + v(col) - col_az
 meas tran t_ideal when sum_move=0 fall=last
 meas tran t_cmpo  when v(cmpo)=0.9 rise=last
