@@ -600,6 +600,9 @@ and of 22 in the first row). The three rows stay missed at this crossing until t
 7. Not yet run
 ==============
 
-The row bench has been run at ss_lv_hot alone. It is to run at the other nine crossings after
-the circuit changes that follow finding D6. The bias_gen servo bench covers the three line servos
+The row bench has been run at ss_lv_hot alone, at commit 5e59bf5. Since commit 45d6ef4 it runs
+the power-up row and a converting row from the operating point side by side (tools/row.py), with
+the held sink gates, the sinks' own ground and the pedestal at count 505. It has not been run at
+any crossing in that form, and is to run at all ten after the circuit changes that follow finding
+D6. The bias_gen servo bench covers the three line servos
 that bias_gen holds. A follower on VBN or VCAS would add a fourth loop, which joins the bench.
