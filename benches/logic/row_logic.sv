@@ -58,7 +58,8 @@ module row_logic (
         always @(posedge cmpo[c]) if (!rrst) rises[c] = rises[c] + 1;
     end
 
-    always @(posedge rrst or posedge por) begin
+    // cleared as the ramp starts, so that nothing before it is counted
+    always @(negedge rrst or posedge por) begin
         for (int c = 0; c < N_COLS; c++) rises[c] = 0;
     end
 
