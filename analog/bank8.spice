@@ -1,10 +1,13 @@
 * ---------------------------------------------------------------------------
-* bank8.spice: eight columns, ramp and bias at the far end of the rails
+* bank8.spice: columns, ramp and bias at the far end of the rails
 * ---------------------------------------------------------------------------
-.subckt bank8 COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7
-+ CMPO0 CMPO1 CMPO2 CMPO3 CMPO4 CMPO5 CMPO6 CMPO7
-+ PRE SNK AZ AZB SMP SMPB PED RRST RRSTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ IREF RAMP_FAR AVDD AVSS SVSS
+
+* ---------------------------------------------------------------------------
+* Shared blocks, lines and the loads of the idle columns
+* ---------------------------------------------------------------------------
+.subckt bank_shared PRE SNK AZ AZB SMP SMPB PED RRST RRSTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ IREF AVDD AVSS SVSS RAMP_FAR VBN_FAR VCAS_FAR VB_TAIL_FAR VB_CS_FAR VREF_FAR
++ VDD_FAR VSS_FAR SVSS_FAR idle=248
 
 * shared blocks, at the supply pins
 Xbias IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBN VCAS VB_TAIL VB_CS VREF VRS VRS_AZ VB_OP IRAMP AVDD AVSS bias_gen
@@ -38,20 +41,20 @@ Cbias_tail   VB_TAIL_FAR AVSS 2p
 Cbias_cs     VB_CS_FAR   AVSS 2p
 Cbias_vref   VREF_FAR    AVSS 2p
 
-* Sinks of the 248 columns not simulated, with their held gates on VBN
+* Sinks of the idle columns not simulated, with their held gates on VBN
 * while SNK is high. Their lines sit at SVSS, so they draw no current and
 * their gates take the larger triode charge.
-Xsink_idle   SVSS_FAR VBN_FAR VCAS_FAR PRE SNK VDD_FAR SVSS_FAR col_sink mult=248
+Xsink_idle   SVSS_FAR VBN_FAR VCAS_FAR PRE SNK VDD_FAR SVSS_FAR col_sink mult={idle}
 
-* Ramp load of the 248 columns not simulated: Cr in series with the rest
+* Ramp load of the idle columns not simulated: Cr in series with the rest
 * of X (Cs and the comparator input), since X floats from AZ off onwards.
 * Rx_idle only gives the lumped X a DC level.
-Xcr_idle   ramp_2 x_idle sky130_fd_pr__cap_mim_m3_1 W=155 L=155 mult=1 m=1
-Xcs_idle   x_idle AVSS   sky130_fd_pr__cap_mim_m3_1 W=155 L=155 mult=1 m=1
-Cgate_idle x_idle AVSS   12.4p
+Xcr_idle   ramp_2 x_idle sky130_fd_pr__cap_mim_m3_1 W={155*sqrt(idle/248)} L={155*sqrt(idle/248)} mult=1 m=1
+Xcs_idle   x_idle AVSS   sky130_fd_pr__cap_mim_m3_1 W={155*sqrt(idle/248)} L={155*sqrt(idle/248)} mult=1 m=1
+Cgate_idle x_idle AVSS   50f m={idle}
 Rx_idle    x_idle AVSS   1g
 
-* Control lines: 14 mm of wire and the local driver inputs of 248 columns.
+* Control lines: 14 mm of wire and the local driver inputs of the idle columns.
 * PRE and SNK reach the idle sinks' own gates, so they carry the wire alone.
 Cline_pre  PRE  AVSS 2.8p
 Cline_az   AZ   AVSS 3.4p
@@ -60,11 +63,21 @@ Cline_smp  SMP  AVSS 2.8p
 Cline_smpb SMPB AVSS 2.8p
 Cline_snk  SNK  AVSS 2.8p
 
-* Sampled-bias switches, drivers and hold caps of the 248 columns not
+* Sampled-bias switches, drivers and hold caps of the idle columns not
 * simulated, which load the bias nets while SMP is high
-Xsbias_idle VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB vbth_idle vbch_idle vrefh_idle VDD_FAR VSS_FAR col_sbias mult=248
+Xsbias_idle VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB vbth_idle vbch_idle vrefh_idle VDD_FAR VSS_FAR col_sbias mult={idle}
+.ends bank_shared
 
-* eight columns at the far end
+* ---------------------------------------------------------------------------
+* Eight columns at the far end, 248 idle
+* ---------------------------------------------------------------------------
+.subckt bank8 COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7
++ CMPO0 CMPO1 CMPO2 CMPO3 CMPO4 CMPO5 CMPO6 CMPO7
++ PRE SNK AZ AZB SMP SMPB PED RRST RRSTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ IREF RAMP_FAR AVDD AVSS SVSS
+Xshared PRE SNK AZ AZB SMP SMPB PED RRST RRSTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ IREF AVDD AVSS SVSS RAMP_FAR VBN_FAR VCAS_FAR VB_TAIL_FAR VB_CS_FAR VREF_FAR
++ VDD_FAR VSS_FAR SVSS_FAR bank_shared idle=248
 Xcol0 COL0 RAMP_FAR VBN_FAR VCAS_FAR PRE SNK VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB AZ AZB CMPO0 VDD_FAR VSS_FAR SVSS_FAR column
 Xcol1 COL1 RAMP_FAR VBN_FAR VCAS_FAR PRE SNK VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB AZ AZB CMPO1 VDD_FAR VSS_FAR SVSS_FAR column
 Xcol2 COL2 RAMP_FAR VBN_FAR VCAS_FAR PRE SNK VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB AZ AZB CMPO2 VDD_FAR VSS_FAR SVSS_FAR column
@@ -74,3 +87,16 @@ Xcol5 COL5 RAMP_FAR VBN_FAR VCAS_FAR PRE SNK VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP 
 Xcol6 COL6 RAMP_FAR VBN_FAR VCAS_FAR PRE SNK VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB AZ AZB CMPO6 VDD_FAR VSS_FAR SVSS_FAR column
 Xcol7 COL7 RAMP_FAR VBN_FAR VCAS_FAR PRE SNK VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB AZ AZB CMPO7 VDD_FAR VSS_FAR SVSS_FAR column
 .ends bank8
+
+* ---------------------------------------------------------------------------
+* Two columns at the far end, 254 idle (the tester's trim conversions)
+* ---------------------------------------------------------------------------
+.subckt bank2 COL0 COL1 CMPO0 CMPO1
++ PRE SNK AZ AZB SMP SMPB PED RRST RRSTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ IREF RAMP_FAR AVDD AVSS SVSS
+Xshared PRE SNK AZ AZB SMP SMPB PED RRST RRSTB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ IREF AVDD AVSS SVSS RAMP_FAR VBN_FAR VCAS_FAR VB_TAIL_FAR VB_CS_FAR VREF_FAR
++ VDD_FAR VSS_FAR SVSS_FAR bank_shared idle=254
+Xcol0 COL0 RAMP_FAR VBN_FAR VCAS_FAR PRE SNK VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB AZ AZB CMPO0 VDD_FAR VSS_FAR SVSS_FAR column
+Xcol1 COL1 RAMP_FAR VBN_FAR VCAS_FAR PRE SNK VB_TAIL_FAR VB_CS_FAR VREF_FAR SMP SMPB AZ AZB CMPO1 VDD_FAR VSS_FAR SVSS_FAR column
+.ends bank2

@@ -13,8 +13,8 @@ HEADER = "* run at tt\n.option seed=1\n.temp -20\n.param vdd=1.62\n.param vpix=2
 
 def records(gain, offset=4.0, low=100.3, high=699.1, flags=None):
     result = {}
-    for col in range(8):
-        value = low if col < 4 else high
+    for col in range(trim.COLUMNS):
+        value = low if col == 0 else high
         entry = {"code": int(round(offset + gain * value)), "overflow": 0,
                  "rises": 1, "input_mv": value}
         entry.update((flags or {}).get(col, {}))
@@ -53,8 +53,8 @@ class TrimTest(unittest.TestCase):
             trim.conversion_gain(records(1.0, low=699.1, high=100.3))
 
     def test_refused_conversions(self):
-        for flags in ({5: {"overflow": 1}}, {6: {"code": 1023}}, {1: {"rises": 0}},
-                      {2: {"rises": 2}}):
+        for flags in ({1: {"overflow": 1}}, {1: {"code": 1023}}, {0: {"rises": 0}},
+                      {0: {"rises": 2}}, {1: {"rises": 2}}):
             with self.assertRaises(trim.TrimError):
                 trim.conversion_gain(records(1.0, flags=flags))
 

@@ -30,7 +30,7 @@ class RowLogError(Exception):
     pass
 
 
-def parse(text, rows=ROWS):
+def parse(text, rows=ROWS, columns=COLUMNS):
     """Return {(row, col): record} with code, overflow, rises and input_mv."""
     records = {}
     for line in text.splitlines():
@@ -55,7 +55,7 @@ def parse(text, rows=ROWS):
             raise RowLogError(f"unparsed line: {line}")
 
     for row in range(1, rows + 1):
-        for col in range(COLUMNS):
+        for col in range(columns):
             entry = records.get((row, col))
             if entry is None or "code" not in entry or "input_mv" not in entry:
                 raise RowLogError(f"row {row} column {col} missing")

@@ -27,6 +27,7 @@ LEVELS_V = (0.1, 0.7)
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 PARALLEL_RUNS = 4
+COLUMNS = 2            # column 0 converts the low level, column 1 the high
 
 LIBRARIES = ("analog/column.spice", "analog/bank8.spice", "benches/lib/line.spice",
              "benches/lib/supply.spice", "benches/lib/row_control.spice",
@@ -63,18 +64,15 @@ def closer(first, second):
 
 def conversion_gain(records):
     """Codes per mV between the two levels, from one row's records."""
-    low, high = [], []
-    for col in range(rowcheck.COLUMNS):
+    for col in range(COLUMNS):
         entry = records[(1, col)]
         if entry["overflow"] or entry["code"] >= 1023 or entry["rises"] != 1:
             raise TrimError(f"conversion refused: column {col} read code "
                             f"{entry['code']}, overflow {entry['overflow']}, "
                             f"{entry['rises']} comparator rises")
-        (low if col < rowcheck.COLUMNS // 2 else high).append(entry)
-    code_span = (sum(e["code"] for e in high) / len(high)
-                 - sum(e["code"] for e in low) / len(low))
-    input_span = (sum(e["input_mv"] for e in high) / len(high)
-                  - sum(e["input_mv"] for e in low) / len(low))
+    low, high = records[(1, 0)], records[(1, 1)]
+    code_span = high["code"] - low["code"]
+    input_span = high["input_mv"] - low["input_mv"]
     if input_span <= 0:
         raise TrimError(f"levels not apart at the pin: {input_span:.3f} mV")
     return code_span / input_span
@@ -141,7 +139,7 @@ def convert(job):
     if status.returncode != 0:
         raise TrimError(f"ngspice failed in {folder}")
     try:
-        records = rowcheck.parse(text, rows=1)
+        records = rowcheck.parse(text, rows=1, columns=COLUMNS)
     except rowcheck.RowLogError as error:
         raise TrimError(f"{folder}: {error}") from error
     return conversion_gain(records)
