@@ -4,8 +4,8 @@
 # ---------------------------------------------------------------------------
 """Power of the bank at this corner.
 
-The transistor part is one ngspice deck from power-up, measured over its
-third row: bias_gen, ramp_gen and one column, each on its own supply
+The transistor part is one ngspice deck from the operating point, measured
+over its second row: bias_gen, ramp_gen and one column, each on its own supply
 source, with the other 255 columns as loads.  The logic part is the
 synthesised conversion logic, simulated for one row in Icarus and reported
 by OpenSTA at that activity; its share is the total over the 256 columns.

@@ -10,20 +10,19 @@
 
 .param tcount  = 6.25n
 .param trow    = {1728*tcount}
-.param tramp   = 2u
-.param tpor    = 2.997u
+.param tramp   = 1u
+.param tpor    = 0.997u
 .param tstart  = {tpor + 4n - tcount}
 .param treset  = {tstart + 512*tcount}
 .param vreset  = 1.52
 .param vin     = 0.512
 
-* The mean is taken over the third row, from its count 40 to count 40 of
-* the fourth. The 255 columns' hold caps start from 0 V and each sample
-* pulls the bias lines down, so the held biases fall short of the lines by
-* about 22, 4 and 0.8 mV in the first three rows. Both ends of the window
+* The deck starts from the operating point with the supplies up, so the
+* hold caps start at their biases, and the mean is taken over the second
+* row, from its count 40 to count 40 of the third. Both ends of the window
 * sit in the precharge with the ramp in reset, so the ramp load and the hold
 * caps hold the same charge at each end.
-.param tfrom   = {tstart + 2*trow + 40*tcount}
+.param tfrom   = {tstart + trow + 40*tcount}
 .param tto     = {tfrom + trow}
 .param tstop   = {tto + 5n}
 .csparam tstop  = {tstop}
@@ -31,18 +30,18 @@
 .csparam tto    = {tto}
 
 * ---------------------------------------------------------------------------
-* Supplies from 0 V, conversion logic and trim code
+* Supplies from the operating point, conversion logic and trim code
 * ---------------------------------------------------------------------------
-Xsupply avdd_unused dvdd vpix iref clk_a por_a row_supplies
+Xsupply avdd_unused dvdd vpix iref clk_a por_a row_supplies start=1
 Xlogic  clk_a por_a cmpo 0 0 0 0 0 0 0
 +       dvdd pre snk_line az_line azb_line smp_line smpb_line ped_line rrst_line rrstb_line
 +       sel_drive rst_drive photo row_control
 
 * one source for each measured block, each with its board feed and 1 nF
-Vsup_column column_board 0 pwl(0 0 {tramp} {vdd})
-Vsup_ramp   ramp_board   0 pwl(0 0 {tramp} {vdd})
-Vsup_bias   bias_board   0 pwl(0 0 {tramp} {vdd})
-Vsup_loads  loads_board  0 pwl(0 0 {tramp} {vdd})
+Vsup_column column_board 0 dc {vdd}
+Vsup_ramp   ramp_board   0 dc {vdd}
+Vsup_bias   bias_board   0 dc {vdd}
+Vsup_loads  loads_board  0 dc {vdd}
 Xfeed_column column_board avdd_column board_feed
 Xfeed_ramp   ramp_board   avdd_ramp   board_feed
 Xfeed_bias   bias_board   avdd_bias   board_feed
