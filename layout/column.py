@@ -141,12 +141,16 @@ def ptap(block, x0, y0, x1, y1):
 # A strip is one diffusion with gates across it: gates[i] lies between the
 # source/drain regions sd[i] and sd[i + 1]. Every gate has its own contact
 # above the diffusion, and every terminal a met1 stub up to the met2 track of
-# its net in the channel over the row.
+# its net in the channel over the row. Nets named local instead run on short
+# met2 straps between the diffusion and the taps, and their gates are
+# contacted below the diffusion.
 STUB_PITCH = 0.45  # source/drain stub to gate stub, 0.16 um apart at a via
 PAD_GAP = 0.3       # diffusion to poly contact pad
 TRACK_PITCH = 0.56
 SPACE = ""          # an empty track in a channel order
 STUB = 0.26
+STRAP_GAP = 0.5     # diffusion to the first strap
+STRAP_GAP_PAD = 0.95  # the same with gate contacts below the diffusion
 KINDS = {
     "nfet":  dict(well="p", implant=NSDM, extra=None),
     "nlvt":  dict(well="p", implant=NSDM, extra=LVTN),
@@ -179,9 +183,14 @@ def device(kind, w, l, d, g, s, nf=1, gap=0.6):
 class Row:
     """Strips side by side over shared taps, wired in a channel above."""
 
-    def __init__(self, block, x0, y0):
+    def __init__(self, block, x0, y0, local=()):
         self.block, self.x0, self.y0 = block, x0, y0
-        self.stubs = []          # (net, x, y_bottom)
+        # one strap level per entry; the nets of a tuple share a level
+        levels = [(entry,) if isinstance(entry, str) else tuple(entry) for entry in local]
+        self.level = {net: index for index, nets in enumerate(levels) for net in nets}
+        self.levels = len(levels)
+        self.pads_below = False
+        self.stubs = []          # (net, x, y_bottom, y_top)
         self.reaches = []        # (net, x) that a track must reach
         self.groups = []         # (well, x0, x1)
         self.nets = []
@@ -212,12 +221,16 @@ class Row:
                 block.rect(LI, centre - 0.085, bottom - 0.165, centre + 0.085, bottom + span + 0.165)
                 for k in range(count):
                     block.box(MCON, centre, bottom + k * 0.36, 0.17, 0.17)
-                self.stubs.append((net, centre, bottom - 0.145))
+                self.stubs.append((net, centre, bottom - 0.145, bottom + span + 0.145))
                 position += strip.sd_length
                 if index < len(strip.gates):
                     self._gate(strip, position, strip.gates[index])
                     position += strip.l
             block.rect(NPC, x0 - 0.15, y1 + PAD_GAP - 0.1, x1 + 0.15, y1 + PAD_GAP + 0.43)
+            if any(net in self.level for net in strip.gates):
+                block.rect(NPC, x0 - 0.15, y0 - PAD_GAP - 0.43, x1 + 0.15, y0 - PAD_GAP + 0.1)
+                if kind["extra"] is not None:
+                    block.rect(kind["extra"], x0 - 0.3, y0 - PAD_GAP - 0.5, x1 + 0.3, y0)
             self.groups.append((kind["well"], x0, x1, strip))
             x = x1 + strip.gap
         self.x_end = x
@@ -228,13 +241,22 @@ class Row:
         y0, y1 = self.y0, self.y0 + strip.w
         centre = x0 + strip.l / 2
         pad_w = max(strip.l, 0.33)
-        pad_y0 = y1 + PAD_GAP
-        block.rect(POLY, x0, y0 - 0.13, x0 + strip.l, pad_y0)
+        if net in self.level:
+            pad_y0 = y0 - PAD_GAP - 0.33
+            block.rect(POLY, x0, pad_y0 + 0.33, x0 + strip.l, y1 + 0.13)
+            self.pads_below = True
+        else:
+            pad_y0 = y1 + PAD_GAP
+            block.rect(POLY, x0, y0 - 0.13, x0 + strip.l, pad_y0)
         block.rect(POLY, centre - pad_w / 2, pad_y0, centre + pad_w / 2, pad_y0 + 0.33)
         block.box(LICON, centre, pad_y0 + 0.165, 0.17, 0.17)
         block.rect(LI, centre - 0.085, pad_y0, centre + 0.085, pad_y0 + 0.33)
         block.box(MCON, centre, pad_y0 + 0.165, 0.17, 0.17)
-        self.stubs.append((net, centre, pad_y0 + 0.02))
+        self.stubs.append((net, centre, pad_y0 + 0.02, pad_y0 + 0.31))
+
+    def strap_y(self, level):
+        gap = STRAP_GAP_PAD if self.pads_below else STRAP_GAP
+        return self.y0 - gap - level * TRACK_PITCH
 
     def taps(self, vss="VSS", vdd="VDD"):
         """Tap strips under each run of one well type, a well over the n
@@ -248,6 +270,8 @@ class Row:
             else:
                 runs.append([well, x0, x1, [strip]])
         tap_y1 = self.y0 - 0.45
+        if self.levels:
+            tap_y1 = self.strap_y(self.levels - 1) - 0.5
         tap_y0 = tap_y1 - 0.41
         for well, x0, x1, strips in runs:
             net = vss if well == "p" else vdd
@@ -258,7 +282,7 @@ class Row:
             block.cuts(LICON, x0 + 0.12, tap_y0 + 0.12, x1 - 0.12, tap_y1 - 0.12)
             block.cuts(MCON, x0 + 0.1, tap_y0 + 0.05, x1 - 0.1, tap_y1 - 0.05)
             block.rect(MET1, x0, tap_y0, x1, tap_y1)
-            self.stubs.append((net, x0 - 0.5, tap_y0))
+            self.stubs.append((net, x0 - 0.5, tap_y0, tap_y1))
             block.rect(MET1, x0 - 0.5 - STUB / 2, tap_y0, x0, tap_y1)
             if well == "n":
                 top = self.y0 + max(s.w for s in strips)
@@ -269,11 +293,12 @@ class Row:
         self.reaches.append((net, x))
 
     def channel(self, order=None, ports=(), last=(), short=()):
-        """One met2 track per net above the row, stubs up to them."""
+        """One met2 track per net above the row, stubs up to them; local
+        nets on their straps below the diffusion."""
         block = self.block
         nets = []
-        for net in [n for n, _, _ in self.stubs] + [n for n, _ in self.reaches]:
-            if net not in nets:
+        for net in [n for n, _, _, _ in self.stubs] + [n for n, _ in self.reaches]:
+            if net not in nets and net not in self.level:
                 nets.append(net)
         if order:
             nets = [n for n in order if n in nets or n == SPACE] + [n for n in nets if n not in order]
@@ -285,7 +310,7 @@ class Row:
             y = base + index * TRACK_PITCH
             if net == SPACE:
                 continue
-            xs = [x for n, x, _ in self.stubs if n == net]
+            xs = [x for n, x, _, _ in self.stubs if n == net]
             xs += [x for n, x in self.reaches if n == net]
             self.track[net] = y
             left = min(xs) - 0.2
@@ -296,9 +321,27 @@ class Row:
             self.extent[net] = (left, right)
             if net in ports:
                 block.port(net, MET2, left, y - STUB / 2, left + 0.8, y + STUB / 2)
-        for net, x, y0 in self.stubs:
+        spans = {}
+        for net, level in self.level.items():
+            xs = [x for n, x, _, _ in self.stubs if n == net]
+            xs += [x for n, x in self.reaches if n == net]
+            if not xs:
+                continue
+            y = self.strap_y(level)
+            left, right = min(xs) - 0.2, max(xs) + 0.2
+            for other, (y_other, l_other, r_other) in spans.items():
+                assert y_other != y or right + 0.3 < l_other or r_other + 0.3 < left, \
+                    f"straps of {net} and {other} overlap"
+            spans[net] = (y, left, right)
+            self.track[net] = y
+            self.extent[net] = (left, right)
+            block.rect(MET2, left, y - STUB / 2, right, y + STUB / 2)
+        for net, x, y0, y1 in self.stubs:
             y = self.track[net]
-            block.rect(MET1, x - STUB / 2, y0, x + STUB / 2, y)
+            if net in self.level:
+                block.rect(MET1, x - STUB / 2, y, x + STUB / 2, y1)
+            else:
+                block.rect(MET1, x - STUB / 2, y0, x + STUB / 2, y)
             block.box(MET1, x, y, 0.32, 0.32)
             block.box(VIA1, x, y, 0.15, 0.15)
         self.top = base + len(nets) * TRACK_PITCH
@@ -435,16 +478,23 @@ def col_cds():
 # ---------------------------------------------------------------------------
 # Capacitors under a row, wired to the row's channel
 # ---------------------------------------------------------------------------
-def cap_to_track(block, row, x, y_from, net, layer):
-    """Riser on met3 (bottom plate) or met4 (top plate) from y_from up to the
-    net's track, with the via stack down to met2 there."""
-    y = row.track[net]
-    block.rect(layer, x - 0.3, y_from, x + 0.3, y + 0.3)
+def riser(block, x, y_from, y, layer, rail=False):
+    """Riser on met3 (bottom plate) or met4 (top plate) from y_from up or
+    down to a met2 track at y, with the via stack there; a rail riser goes
+    on down to a tap's met1."""
+    step = 0.3 if y > y_from else -0.3
+    block.rect(layer, x - 0.3, y_from, x + 0.3, y + step)
     if layer == MET4:
         block.box(VIA3, x, y, 0.2, 0.2)
     block.box(MET3, x, y, 0.6, 0.6)
     block.box(VIA2, x, y, 0.2, 0.2)
     block.box(MET2, x, y, 0.5, 0.4)
+    if rail:
+        block.box(VIA1, x, y, 0.15, 0.15)
+
+
+def cap_to_track(block, row, x, y_from, net, layer):
+    riser(block, x, y_from, row.track[net], layer)
 
 
 class CapRow:
@@ -462,17 +512,14 @@ class CapRow:
             x += size + 0.28 + gap
         self.x_end = x - gap
 
-    def draw(self, block, row, above=None):
-        """Risers to the row's channel; top plates named in above rise on
-        met4 over the row to the channel of that other row instead."""
-        above = above or {}
+    def draw(self, block, row):
         y_top = self.y_top
         for x, top_net, bottom_net, size in self.caps:
             y0 = y_top - 0.14 - size
             mim(block, x, y0, size, top=2.0)
             centre = x + size / 2
             block.rect(MET4, centre - 0.3, y0 + size / 2, centre + 0.3, y_top)
-            cap_to_track(block, above.get(top_net, row), centre, y_top, top_net, MET4)
+            cap_to_track(block, row, centre, y_top, top_net, MET4)
             cap_to_track(block, row, x + size - 0.6, y_top - 0.14, bottom_net, MET3)
 
 
@@ -485,50 +532,34 @@ def link(block, rows, net, x):
         block.box(MET2, x, y, 0.5, 0.4)
 
 
-def stack(block, strips_by_row, x0, y0, ports, orders, reach=None, last=(), short=()):
-    """Rows of strips one over the other, each with its own channel; nets
-    met in more than one channel are joined by met3 links left of x0."""
-    nets_by_row = []
-    for strips in strips_by_row:
-        nets = set()
-        for strip in strips:
-            nets.update(strip.gates)
-            nets.update(strip.sd)
-        nets_by_row.append(nets)
-    kinds = [set(KINDS[s.kind]["well"] for s in strips) for strips in strips_by_row]
-    for index, wells in enumerate(kinds):
-        if "p" in wells:
-            nets_by_row[index].add("VSS")
-        if "n" in wells:
-            nets_by_row[index].add("VDD")
-    reach = [(point + (0,))[:3] for point in reach or ()]
-    for net, _, index in reach:
-        nets_by_row[index].add(net)
-    shared = sorted(n for n in set.union(*nets_by_row)
-                    if sum(n in nets for nets in nets_by_row) > 1)
-    link_x = {net: 0.5 + index * 0.8 for index, net in enumerate(shared)}
-    start = x0 + len(shared) * 0.8
+def rail_y(row):
+    return row.tap_y0 + 0.205
 
-    rows = []
-    y = y0
-    labelled = set()
-    for index, strips in enumerate(strips_by_row):
-        row = Row(block, start, y).place(strips)
-        row.taps()
-        for net, x in link_x.items():
-            if net in nets_by_row[index]:
-                row.reach(net, x)
-        for net, x, target in reach:
-            if target == index:
-                row.reach(net, x)
-        mine = [n for n in ports if n in nets_by_row[index] and n not in labelled]
-        labelled.update(mine)
-        row.channel(order=orders[index], ports=mine, last=last if index == 0 else (), short=short)
-        rows.append(row)
-        y = row.top + 1.6
-    for net, x in link_x.items():
-        link(block, rows, net, x)
-    return rows
+
+def tap_side(row, x0, size):
+    """x of a bottom plate riser near one edge of a cap, over a substrate
+    (VSS) tap of the row."""
+    for x in (x0 + size - 0.6, x0 + 0.6):
+        if any(well == "p" and left + 0.3 < x < right - 0.3 for well, left, right in runs(row)):
+            return x
+    raise AssertionError("no substrate tap over the cap")
+
+
+def runs(row):
+    result = []
+    for well, x0, x1, _ in row.groups:
+        if result and result[-1][0] == well:
+            result[-1] = (well, result[-1][1], x1)
+        else:
+            result.append((well, x0, x1))
+    return result
+
+
+class Flipped:
+    """Tracks of a row drawn in its own cell and placed mirrored about y."""
+
+    def __init__(self, row, y):
+        self.track = {net: snap(y - value) for net, value in row.track.items()}
 
 
 # ---------------------------------------------------------------------------
@@ -581,25 +612,25 @@ def col_cmp():
             dummy("nlvt", 3.0, 0.5, "VSS")]
     mirror = [dummy("plvt", 2.0, 2.0, "VDD", gap=0.3),
               Strip("plvt", 2.0, 2.0, gates=["mir", "mir"], sd=["out", "VDD", "mir"], gap=0.3),
-              dummy("plvt", 2.0, 2.0, "VDD", gap=1.4)]
+              dummy("plvt", 2.0, 2.0, "VDD")]
 
-    # every device on out in one run, pair and mirror at its two ends
+    # every device on out side by side, out inside XSo and at the inner end
+    # of XSc, XSa1, XSa2 and the mirror
     analog = [
+        device("nfet", 4.4, 2.0, "VSS", "VBTH", "tail"),
         device("nlvt", 0.42, 0.35, "hold", "az_gate", "out"),
         device("nlvt", 10.0, 0.15, "band_hold", "az_late", "out", nf=4),
         *pair,
         device("nlvt", 0.42, 0.35, "out", "az_gate", "X", gap=1.4),
-        device("plvt", 0.42, 0.35, "out", "azb_gate", "X"),
+        device("plvt", 0.42, 0.35, "X", "azb_gate", "out"),
         *mirror,
-        device("nfet", 4.4, 2.0, "tail", "VBTH", "VSS", nf=2),
     ]
-    # cs stage and output NOR clustered about the well edge, so cs and
-    # CMPO stay short
+    # cs stage about the well edge, gate between XSb1, XSb2 and M5
     output = [
-        device("nfet", 2.0, 2.0, "sink", "VBCH", "VSS"),
+        device("nfet", 0.42, 0.15, "VSS", "az_gate", "CMPO"),
+        device("nfet", 2.0, 2.0, "VSS", "VBCH", "sink"),
         device("nlvt", 1.0, 1.0, "sink", "hold", "cs"),
         device("nlvt", 4.0, 0.5, "VDD", "hold", "cs", nf=2),
-        device("nfet", 0.42, 0.15, "VSS", "az_gate", "CMPO"),
         device("nfet", 0.42, 1.0, "CMPO", "cs", "VSS"),
         device("nlvt", 0.42, 0.35, "cs", "az_gate", "gate", gap=1.4),
         device("pfet", 0.42, 0.35, "gate", "azb_gate", "cs"),
@@ -622,38 +653,121 @@ def col_cmp():
         device("pfet", 0.42, 1.0, "az_late", "late_inner", "VDD"),
     ]
 
-    # hold, output and coupling caps under the run on out, band-limit cap
-    # under the rest of the analog row
-    caps = CapRow([("hold", "VSS", 7.0), ("out", "VSS", 3.5),
-                   ("gate", "out", 5.0), ("band_hold", "VSS", 31.6)], 0.5, None)
-    ports = ["X", "VREFH", "VBTH", "VBCH", "AZ", "AZB", "CMPO", "VDD", "VSS"]
-    # Held biases above VDD and beside the band-limit hold, away from out,
-    # tail, mir and hold, which all step when the comparator fires.
-    orders = [["X", SPACE, "VSS", "out", "tail", "mir", "VDD", "VREFH", "VBTH", "band_hold", "hold"],
-              ["cs", "VSS", "VBCH", "VDD", "CMPO", "gate", "hold", "sink"],
-              None]
-    # The coupling cap's top plate rises on met4 straight to gate in the
-    # output row, so gate needs no track in the analog row nor a link.
-    reach = [(net, x, 1 if net == "gate" else 0) for net, x in caps.points]
-    rows = stack(block, [analog, output, drivers], 5.3, 0.0, ports, orders,
-                 reach=reach, short=["X", "VREFH", "VBTH", "VBCH"])
-    caps.y_top = rows[0].tap_y0 - 1.0
-    caps.draw(block, rows[0], above={"gate": rows[1]})
+    # links at the left edge, band_hold on met4 down to XCaz
+    links = ["VDD", "VSS", "az_gate", "az_late", "azb_gate", "band_hold"]
+    link_x = {net: 0.5 + index * 0.8 for index, net in enumerate(links)}
+    start = link_x["band_hold"] + 3.0
+
+    # Analog row on top of the small caps, output row under them drawn
+    # mirrored, so out, hold, gate and cs run on straps that face the caps.
+    output_cell = Block("col_cmp_output")
+    row = Row(block, start, 0.0, local=[("out", "hold")]).place(analog)
+    low = Row(output_cell, start, 0.0, local=["cs", (), ("gate", "hold")]).place(output)
+
+    def xs(target, net):
+        return [x for n, x, _, _ in target.stubs if n == net]
+
+    # XCh under XSc's hold drain, XCc between the gate devices, XCramp
+    # between them under the strap on out
+    hold_x = xs(row, "hold")[0]
+    gate_x = (min(xs(low, "gate")) + max(xs(low, "gate"))) / 2
+    hold_cap = snap(hold_x - 3.5)
+    coupling = snap(gate_x - 2.5)
+    ramp_cap = snap(hold_cap + 7.0 + 0.28 + 1.6)
+    assert ramp_cap + 3.5 + 0.28 + 1.6 <= coupling, "XCramp does not fit between XCh and XCc"
+    coupling_riser = coupling + 5.0 - 0.6
+    ramp_riser = tap_side(row, ramp_cap, 3.5)
+    hold_riser = tap_side(row, hold_cap, 7.0)
+    row.reach("out", coupling_riser)
+    row.reach("out", ramp_cap + 1.75)
+    row.reach("hold", hold_x)
+    low.reach("gate", coupling + 2.5)
+    low.reach("hold", hold_x)
+
+    # X at the end of the shield needs VSS beside it
+    x_end = max(xs(row, "X")) + 0.2
+    row.reach("VSS", x_end + 0.6)
+
+    nets = {id(row): set(n for n, _, _, _ in row.stubs), id(low): set(n for n, _, _, _ in low.stubs)}
+    row.taps()
+    low.taps()
+    for target in (row, low):
+        present = nets[id(target)] | {"VSS", "VDD"}
+        for net, x in link_x.items():
+            if net in present:
+                target.reach(net, x)
+    # Held biases above VDD and beside the band-limit hold, away from tail
+    # and mir, which step when the comparator fires.
+    row.channel(order=["X", SPACE, "VSS", "tail", "mir", "VDD", "VREFH", "VBTH", "band_hold"],
+                ports=["X", "VREFH", "VBTH", "VSS", "VDD"], short=["X", "VREFH", "VBTH"])
+    low.channel(order=["CMPO", "VSS", "VBCH", "VDD"], ports=["VBCH", "CMPO"],
+                short=["VBCH", "CMPO"])
+
+    # small caps with their top edges under the analog row
+    cap_top = row.tap_y0 - 1.0
+    bottom = cap_top - 0.14 - 7.0
+    mim(block, hold_cap, bottom, 7.0, top=2.0)
+    mim(block, coupling, cap_top - 0.14 - 5.0, 5.0, top=2.0)
+    mim(block, ramp_cap, cap_top - 0.14 - 3.5, 3.5, top=2.0)
+    y_low = snap(bottom - 0.14 - 1.0 + low.tap_y0)
+    block.cell.add(gdstk.Reference(output_cell.cell, (0, y_low), x_reflection=True))
+    lower = Flipped(low, y_low)
+    lower_rail = y_low - rail_y(low)
+
+    # XCh joins hold in both rows; its bottom plate and XCramp's go to the
+    # analog row's substrate tap
+    centre = bottom + 3.5
+    riser(block, hold_x, centre, row.track["hold"], MET4)
+    riser(block, hold_x, centre, lower.track["hold"], MET4)
+    riser(block, hold_riser, cap_top - 0.14, rail_y(row), MET3, rail=True)
+    riser(block, ramp_riser, cap_top - 0.14, rail_y(row), MET3, rail=True)
+    riser(block, ramp_cap + 1.75, cap_top - 0.14 - 1.75, row.track["out"], MET4)
+    riser(block, coupling_riser, cap_top - 0.14, row.track["out"], MET3)
+    riser(block, coupling + 2.5, cap_top - 0.14 - 2.5, lower.track["gate"], MET4)
+
+    # drivers over the analog row's channel
+    top = Row(block, start, row.top + 1.6).place(drivers)
+    top.taps()
+    present = set(n for n, _, _, _ in top.stubs)
+    for net, x in link_x.items():
+        if net in present:
+            top.reach(net, x)
+    top.channel(ports=["AZ", "AZB"])
+    for net in links[:-1]:
+        link(block, [row, lower, top], net, link_x[net])
+
+    # XCaz under the output row's channel: bottom plate on the VSS link,
+    # top plate on met4 up the left edge to band_hold
+    caz_top = min(lower.track.values()) - 1.6
+    caz = link_x["VDD"] + 0.5
+    mim(block, caz, caz_top - 0.14 - 31.6, 31.6, top=2.0)
+    x = link_x["VSS"]
+    block.rect(MET3, x - 0.2, caz_top - 0.5, x + 0.2, lower.track["VSS"])
+    x = link_x["band_hold"]
+    middle = caz + 15.8
+    turn = caz_top + 0.6
+    block.rect(MET4, middle - 0.3, caz_top - 0.14 - 15.8, middle + 0.3, turn + 0.3)
+    block.rect(MET4, x - 0.3, turn - 0.3, middle + 0.3, turn + 0.3)
+    riser(block, x, turn - 0.3, row.track["band_hold"], MET4)
 
     # Met4 shield over X and the VSS track beside it, tied by its own via
-    # stack past the end of X. The row is placed so that X lies between the
-    # coupling cap's risers and the band-limit cap's, and no riser crosses it.
-    row = rows[0]
+    # stack past the end of X. Every cap riser ends under the analog row's
+    # diffusion, and the script stops if any met3 or met4 reaches the shield.
     x_left, x_right = row.extent["X"]
     y_x, y_vss = row.track["X"], row.track["VSS"]
-    risers = [x for _, x in caps.points]
-    assert not [x for x in risers if x_left - 1.0 < x < x_right + 1.5], "riser under the X shield"
+    shield = (x_left - 0.5, y_x - 0.45, x_right + 1.0, y_vss + 0.3)
+    for layer in (MET3, MET4):
+        for polygon in block.cell.get_polygons(layer=layer[0], datatype=layer[1]):
+            (px0, py0), (px1, py1) = polygon.bounding_box()
+            assert px1 <= shield[0] or px0 >= shield[2] or py1 <= shield[1] or py0 >= shield[3], \
+                "riser under the X shield"
     tie = x_right + 0.6
     block.box(MET2, tie, y_vss, 0.5, 0.4)
     block.box(MET3, tie, y_vss, 0.6, 0.6)
     block.box(VIA2, tie, y_vss, 0.2, 0.2)
     block.box(VIA3, tie, y_vss, 0.2, 0.2)
     block.rect(MET4, x_left, y_x - 0.45, tie + 0.3, y_vss + 0.3)
+    block.cell.flatten()
     return block
 
 
