@@ -700,8 +700,21 @@ def col_cmp():
     # and mir, which step when the comparator fires.
     row.channel(order=["X", SPACE, "VSS", "tail", "mir", "VDD", "VREFH", "VBTH", "band_hold"],
                 ports=["X", "VREFH", "VBTH", "VSS", "VDD"], short=["X", "VREFH", "VBTH"])
-    low.channel(order=["CMPO", "VSS", "VBCH", "VDD"], ports=["VBCH", "CMPO"],
+    low.channel(order=["VSS", "VBCH", "VDD", "CMPO", SPACE, "sink"], ports=["VBCH", "CMPO"],
                 short=["VBCH", "CMPO"])
+
+    # VDD guard over VREFH, so that az_gate and azb_gate, which pass over the
+    # pair on their way to XSa1 and XSa2, never face the held reference
+    left, right = row.extent["VREFH"]
+    guard_y = row.track["VREFH"] + TRACK_PITCH
+    guard_x = right + 0.5
+    assert not [n for n, y in row.track.items() if abs(y - guard_y) < 0.1
+                and row.extent[n][0] < guard_x + 0.5 and row.extent[n][1] > left - 1.0], "guard on a track"
+    block.rect(MET2, left - 0.5, guard_y - STUB / 2, guard_x + 0.16, guard_y + STUB / 2)
+    block.rect(MET1, guard_x - STUB / 2, row.track["VDD"], guard_x + STUB / 2, guard_y)
+    for y in (row.track["VDD"], guard_y):
+        block.box(MET1, guard_x, y, 0.32, 0.32)
+        block.box(VIA1, guard_x, y, 0.15, 0.15)
 
     # small caps with their top edges under the analog row
     cap_top = row.tap_y0 - 1.0
