@@ -49,13 +49,15 @@ module row_logic (
     // bench photocurrent window, the first 2.4 us of each row
     assign photo = !por && u_logic.u_seq.count < PHOTO_COUNTS;
 
-    // comparator rises while the ramp runs, for the fired-once check
+    // Comparator rises while the ramp runs, for the fired-once check. The
+    // input bridge passes an unknown state between its thresholds, so a
+    // single rise is 0 to x to 1. Only an edge that ends at 1 is counted.
     integer rises [N_COLS];
     integer rises_at_xfer [N_COLS];
     integer row = 0;
 
     for (genvar c = 0; c < N_COLS; c++) begin : g_watch
-        always @(posedge cmpo[c]) if (!rrst) rises[c] = rises[c] + 1;
+        always @(posedge cmpo[c]) if (!rrst && cmpo[c] === 1'b1) rises[c] = rises[c] + 1;
     end
 
     // cleared as the ramp starts, so that nothing before it is counted
