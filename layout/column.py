@@ -688,11 +688,9 @@ def col_cmp():
     x_end = max(xs(row, "X")) + 0.2
     row.reach("VSS", x_end + 0.6)
 
-    nets = {id(row): set(n for n, _, _, _ in row.stubs), id(low): set(n for n, _, _, _ in low.stubs)}
-    row.taps()
-    low.taps()
     for target in (row, low):
-        present = nets[id(target)] | {"VSS", "VDD"}
+        target.taps()
+        present = set(n for n, _, _, _ in target.stubs)
         for net, x in link_x.items():
             if net in present:
                 target.reach(net, x)
