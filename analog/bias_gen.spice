@@ -180,14 +180,16 @@ XMop           VB_OP        VB_OP        VSS          VSS          sky130_fd_pr_
 * neither the resistor corner nor temperature. It does follow the process,
 * so VRS is set to 1.255 V at tt to stay near 1.2 V at fast_hot, where the
 * ramp's 1.048 V span would otherwise reach the output stage's floor.
-* VRS_AZ is a tap of the same divider. Mlevel is large for its flicker
+* VRS_AZ is a tap of the same divider, 6.5 mV below VRS: the pedestal,
+* with the charge that X keeps when AZ opens, puts a dark column near code 3
+* (delay bench). Mlevel is large for its flicker
 * noise, and the 20 pF on VRS and on VRS_AZ put the pole of the level near
 * 90 kHz, which keeps the noise of the leg off the ramp.
 XMplev         lev_top      pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_level} m={n_level}
 XMplev_cas     VRS          pbias_cas    lev_top      VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=2     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_level} m={n_level}
 XMlevel        VRS          level_gate   VSS          VSS          sky130_fd_pr__nfet_01v8      W=6     L=16    ad=1.74  as=1.74  pd=12.58  ps=12.58  mult={n_unit} m={n_unit}
-XRped          VRS          VRS_AZ       VSS          sky130_fd_pr__res_high_po_0p35 l=7.06 mult={n_unit} m={n_unit}
-XRtop          VRS_AZ       level_gate   VSS          sky130_fd_pr__res_high_po_0p35 l=197.9 mult={n_unit} m={n_unit}
+XRped          VRS          VRS_AZ       VSS          sky130_fd_pr__res_high_po_0p35 l=3.27 mult={n_unit} m={n_unit}
+XRtop          VRS_AZ       level_gate   VSS          sky130_fd_pr__res_high_po_0p35 l=201.69 mult={n_unit} m={n_unit}
 XRbot          level_gate   VSS          VSS          sky130_fd_pr__res_high_po_0p35 l=426.0 mult={n_unit} m={n_unit}
 XCvrs          VRS          VSS          sky130_fd_pr__cap_mim_m3_1 W=100 L=100 mult={n_unit} m={n_unit}
 XCvrs_az       VRS_AZ       VSS          sky130_fd_pr__cap_mim_m3_1 W=100 L=100 mult={n_unit} m={n_unit}

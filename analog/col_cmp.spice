@@ -19,11 +19,15 @@ XIb2 az_inner  AZB       VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 a
 XIb3 azb_gate  az_inner  VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult={n_unit} m={n_unit}
 XIb4 azb_gate  az_inner  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
 
-* late copy of az_gate for the band-limit switch, two slow inverters behind
+* Late copy of az_gate for the band-limit switch, two slow inverters behind.
+* XId4's long gate makes az_late fall slowly, so the large XSo returns its
+* channel charge while the preamplifier still holds the output. A fast edge
+* kicked the output down by 90 mV at fast_hot, which pulled X and the ramp
+* below the auto-zero level and fired every comparator until PED arrived.
 XId1 late_inner az_gate    VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
 XId2 late_inner az_gate    VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
 XId3 az_late    late_inner VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
-XId4 az_late    late_inner VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
+XId4 az_late    late_inner VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={n_unit} m={n_unit}
 
 * ---------------------------------------------------------------------------
 * preamplifier

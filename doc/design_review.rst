@@ -244,8 +244,11 @@ their fixes (E1 to E5).
      - The sign-off's longest run was the two-row bench at 26 minutes, and the whole took 207
        CPU-minutes on the schematic.
      - Serious
-     - The kickback runs with shared comparator bias moved to their own bench. The row bench is
-       still one run of two rows. *Open*: splitting the power-up row from the converting row.
+     - The kickback runs with shared comparator bias moved to their own bench. The row bench runs
+       the power-up row and the converting row as two decks side by side (tools/row.py). The
+       tester converts its two levels on a two-column form of the bank (bank2) from the
+       operating point, about 3 minutes a conversion, and the power deck starts from the
+       operating point and averages its second row. *Open*: the extracted column in the benches.
      - The time of the sign-off run named in the README; signoff/pending.
    * - D4
      - bias_gen's three servo loops had no stability row.
@@ -268,10 +271,10 @@ their fixes (E1 to E5).
    * - D7
      - Every comparator fired for about 11 counts right after AZ opened.
      - Minor
-     - PED rises one count after AZ opens (count 505), which keeps the comparators quiet at tt.
-       *Open*: at slow_cold and fast_hot the AZ switches' charge and the ramp's dip still take X
-       below its auto-zero level for about ten counts.
-     - ``delay.az_flips`` (row ``az_flips``, 0), pending at slow_cold and fast_hot.
+     - PED rises one count after AZ opens (count 505). The band-limit switch XSo now opens on a
+       slow edge (XId4 L=4 um), since its charge kicked `out` by 90 mV at fast_hot and took X
+       below its auto-zero level, and the pedestal is 6.5 mV (doc/notes/col_cmp-az-flips.md).
+     - ``delay.az_flips`` (row ``az_flips``, 0), met at every corner.
    * - E1
      - A sink gate held from count 488 freezes its kT/C into the sample, and a VCAS branch of
        3.75 uA needs three rows to charge 256 hold caps.

@@ -644,7 +644,7 @@ def col_cmp():
         device("nfet", 0.42, 0.15, "az_inner", "AZB", "VSS"),
         device("nfet", 0.42, 0.15, "azb_gate", "az_inner", "VSS"),
         device("nfet", 0.42, 1.0, "late_inner", "az_gate", "VSS"),
-        device("nfet", 0.42, 1.0, "az_late", "late_inner", "VSS", gap=1.4),
+        device("nfet", 0.42, 4.0, "az_late", "late_inner", "VSS", gap=1.4),
         device("pfet", 0.84, 0.15, "azb_inner", "AZ", "VDD"),
         device("pfet", 0.84, 0.15, "az_gate", "azb_inner", "VDD"),
         device("pfet", 0.84, 0.15, "az_inner", "AZB", "VDD"),
