@@ -52,8 +52,8 @@ and SVSS returns the 256 line currents (about 3.8 mA, which change with the imag
 ## 2. Results
 
 The following table gives the figure of every row from the sign-off run
-`signoff run signoff/reaslope.toml` of commit 45d6ef4, made by .ci/run on a clean clone in
-81 minutes on 8 cores while other simulations shared the machine. Every figure is from the
+`signoff run signoff/reaslope.toml` of commit 26f21fc, made by .ci/run on a clean clone in
+24.5 minutes (186 CPU-minutes) on 8 cores. Every figure is from the
 schematic: the column core is drawn and passes DRC and LVS (signoff/column.toml ended SIGNOFF PASS
 in the same run), but its extracted netlist is not yet simulated by these benches. "Worst" is the
 worst of the three corners (tt; slow_cold: ss, 1.62 V, -20 C; fast_hot: ff, 1.98 V, 85 C) and
@@ -61,22 +61,22 @@ worst of the three corners (tt; slow_cold: ss, 1.62 V, -20 C; fast_hot: ff, 1.98
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| row_tt | at most 20 | 11.78 | LSB | tt | met |
+| row_tt | at most 20 | 13.74 | LSB | tt | met |
 | row_function | at least 8 | 8 | columns | every corner | met |
 | startup | at least 8 | 8 | columns | every corner | met |
-| gain_error_trimmed | at most 2 |  | % FS |  | not measured (see below) |
-| victim_shift | at most 1 | 0.0733 | LSB | fast_hot | met |
-| victim_shift_stretch | at most 0.25 | 0.0733 | LSB | fast_hot | met (stretch) |
+| gain_error_trimmed | at most 2 | 0.340 | % FS | slow_cold | met |
+| victim_shift | at most 1 | 0.0317 | LSB | fast_hot | met |
+| victim_shift_stretch | at most 0.25 | 0.0317 | LSB | fast_hot | met (stretch) |
 | fpn_offset | at most 1.5 | 0.137 | mV | tt, sigma of 30 samples | met |
-| noise | at most 400 | 379.4 | uV rms | fast_hot | met (estimate) |
-| power_column | at most 30 |  | uW | tt | not measured (see below) |
-| power_ramp_bias | at most 400 |  | uW | tt | not measured (see below) |
+| noise | at most 400 | 379.2 | uV rms | fast_hot | met (estimate) |
+| power_column | at most 30 | 21.58 | uW | tt | met |
+| power_ramp_bias | at most 400 | 382.0 | uW | tt | met |
 | ramp_phase_margin | at least 55 | 67.7 | deg | fast_hot | met |
 | cmp_phase_margin | at least 60 | 85.0 | deg | tt | met |
 | inl, inl_stretch, model_agreement | at most 2, 1, 2 |  | LSB |  | not built yet |
 | logic_bench, logic_reset | at most 0 |  |  |  | not built yet |
 | flow rows (routing, slack, period, derate) |  |  |  |  | not built yet |
-| dark_code | at least 1, at most 7 | 2 (5 at tt) | code | slow_cold | met |
+| dark_code | at least 1, at most 7 | 2 (3 at tt and fast_hot) | code | slow_cold | met |
 | sink_current | at least 13.5 | 15.17 | uA | slow_cold | met |
 | bias_ratio | at most 5 | 1.97 | % | tt | met |
 | pgate_headroom | at least 0.7 | 0.823 | V | slow_cold | met |
@@ -90,28 +90,28 @@ worst of the three corners (tt; slow_cold: ss, 1.62 V, -20 C; fast_hot: ff, 1.98
 | control_lines | at most 0 | 0 | lines | every corner | met |
 | kickback_lumped | 61 to 63 | 62 |  | every corner | met |
 | vbn_row_drift | -2 to 2 | 0.287 | mV | fast_hot | met |
-| frame_line | at most 1 | 0.205 | LSB | fast_hot | met |
-| frame_line_stretch | at most 0.25 | 0.205 | LSB | fast_hot | met (stretch) |
-| az_flips | at most 0 | 7 | columns | slow_cold, fast_hot | missed (0 at tt) |
+| frame_line | at most 1 | 0.0546 | LSB | fast_hot | met |
+| frame_line_stretch | at most 0.25 | 0.0546 | LSB | fast_hot | met (stretch) |
+| az_flips | at most 0 | 0 | columns | every corner | met |
 | ramp_line | at most 1 | 0.422 | mV | fast_hot | met |
 
 The rows from dark_code down are the project's own, and the rows above are the specification's.
 The noise figure is an estimate from .noise plus computed kT/C, as ngspice has no periodic noise
-analysis. In that run the power bench did not finish within its 30 minutes on the shared machine,
-and it now has 60. The trim bench refused a conversion at slow_cold and at fast_hot because four
-columns at one level fired twice during the ramp. The run ended SIGNOFF FAIL on those three rows
-and on signoff/pending, which still listed the noise row as missed.
+analysis. signoff/column.toml ended SIGNOFF PASS and signoff/reaslope.toml SIGNOFF OPEN in the
+same run: every row that is built is met, and the rows still open are those of the model, the
+logic bench and the flow, which are not built yet.
 
 Open items, with their measured figures, are listed in signoff/pending, which CI prints. The
-sign-off takes over an hour on 8 cores, against an aim of 30 minutes: the trim bench converts up to
-ten rows from power-up at each corner in parallel, and the power bench simulates three rows.
+tester's trim conversions run on a two-column form of the bank from the operating point (about
+3 minutes each), and the power deck starts from the operating point and averages its second row.
+The longest single runs are the two decks of the row bench.
 
 ## 3. Input range
 
 The input is the pixel's reset level minus its signal level at the COL pin. One code is 1 mV at
-the trimmed slope. The ramp starts 24 counts before code 0, so that a dark column lands at code 4
-and offsets down to about -4 mV still convert. In the sign-off run of 45d6ef4 (schematic) the dark
-column read code 5 at tt, 2 at slow_cold and 3 at fast_hot in the converting row. The rest of this section is computed
+the trimmed slope. The ramp starts 24 counts before code 0, so that a dark column lands near code 3
+and offsets down to about -2 mV still convert. In the sign-off run of 26f21fc (schematic) the dark
+column read code 3 at tt, 2 at slow_cold and 3 at fast_hot in the converting row. The rest of this section is computed
 from the slope and the pedestal, not simulated. At nominal gain, inputs up to 1.019 V convert.
 Inputs from there to 1.024 V clip, and a column whose comparator never fires reads 1023 with its
 overflow flag. After trim (within 0.65%, plus drift) an input of 1.0 V lands at code 1016 or
