@@ -603,8 +603,8 @@ and of 22 in the first row). The three rows stay missed at this crossing until t
 The row bench has been run at ss_lv_hot alone, at commit 5e59bf5. Since commit 45d6ef4 it runs
 the power-up row and a converting row from the operating point side by side (tools/row.py), with
 the held sink gates, the sinks' own ground and the pedestal at count 505. In that form it was run
-once at ss_lv_hot, on the circuit of commit 2ffbb4b (`signoff sim crossings/reaslope.toml row
---corner ss_lv_hot`), and still converted 6 of 8 columns, 4 of 8 in the first row, with a dark code
+once at ss_lv_hot, on the circuit of commit 2ffbb4b (``signoff sim crossings/reaslope.toml row
+--corner ss_lv_hot``), and still converted 6 of 8 columns, 4 of 8 in the first row, with a dark code
 of 11 in the converting row and 18 in the power-up row. Commit 04f7c0b then slowed the band-limit
 switch's edge and cut the pedestal to 6.5 mV (doc/notes/col_cmp-az-flips.md); the row bench has not
 been run at any crossing since, and is to run at all ten after the circuit changes that follow
