@@ -50,7 +50,20 @@ pedestal, VRS less VRS_AZ in bias_gen, was cut from 14.0 mV to 8.2 mV (XRped L 7
 XRtop lengthened so that VRS stays at its level), which gave codes 4.2, 3.6 and 4.4 on the delay
 bench. In the row bench at slow_cold the dark column of the power-up row then read code 9, five
 codes above the converting row, because VRS_AZ is still settling when AZ opens in the first row
-(finding E4). The pedestal was therefore set to 6.5 mV (XRped L=3.27 um, XRtop L=201.69 um).
+(finding E4). A copy of both row decks at slow_cold with that pedestal, saving the bias nets, gave
+the levels below (V); the power-up row starts 3 us after the supplies start to ramp.
+
+| Count of the first row | 0 | 200 | 503 | 679 |
+|---|---|---|---|---|
+| VRS, power-up row | 1.0357 | 1.2765 | 1.2813 | 1.2824 |
+| VRS_AZ, power-up row | 0.9590 | 1.2657 | 1.2708 | 1.2721 |
+| RAMP, power-up row | 0.8661 | 1.2579 | 1.2631 | 1.2750 |
+| RAMP, converting row | 1.2658 | 1.2659 | 1.2660 | 1.2765 |
+
+The start-up boost brings VRS within about 7 mV by count 200, and the rest settles with the
+level's 1.7 us time constant (20 pF on VRS and on VRS_AZ), so the ramp that X samples when AZ
+opens is 2.9 mV below that of a settled row. The pedestal was therefore set to 6.5 mV (XRped
+L=3.27 um, XRtop L=201.69 um).
 In the same run the delay bench gave dark codes of 2.36, 1.35 and 2.89, so the window (1 to 7)
 keeps less than half a code at slow_cold below the converting row. Settling VRS_AZ before the
 first row (E4) would let the pedestal return to about 8 mV.
