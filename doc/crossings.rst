@@ -597,7 +597,93 @@ run. The codes are untrimmed, and the slope at this capacitor corner is about 10
 The figures equal those of finding D6 (6 of 8 columns, 4 of 8 in the first row, a dark code of 15
 and of 22 in the first row). The three rows stay missed at this crossing until the fix of D6 lands.
 
-7. Not yet run
+7. Decision delay and dark code at the crossings
+=================================================
+
+The delay bench was run at the ten crossings on commit b35a4eb (slow az_late edge, 6.5 mV
+pedestal) by ``signoff sim -j 5 crossings/reaslope.toml delay --corner`` with the ten names. The
+bench holds trim code 16, so its slope is the untrimmed one. The following table gives its
+figures (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Delay near dark (counts)
+     - Delay spread, dark to 0.5 V (counts)
+     - Slope at the start (mV a count)
+     - Dark code
+     - Comparators firing after AZ
+   * - ss_lv_cold
+     - 10.33
+     - 0.90
+     - 0.74
+     - 1.35
+     - 0
+   * - ss_lv_hot
+     - 11.48
+     - 0.74
+     - 0.66
+     - 6.58
+     - 0
+   * - ss_hv_cold
+     - 10.91
+     - 0.71
+     - 0.74
+     - 3.26
+     - 0
+   * - ss_hv_hot
+     - 12.32
+     - 0.65
+     - 0.67
+     - 6.71
+     - 0
+   * - ff_lv_cold
+     - 8.67
+     - 0.56
+     - 1.04
+     - -1.05
+     - 0
+   * - ff_lv_hot
+     - 9.54
+     - 0.50
+     - 0.95
+     - 2.00
+     - 0
+   * - ff_hv_cold
+     - 9.14
+     - 0.54
+     - 1.04
+     - -0.76
+     - 0
+   * - ff_hv_hot
+     - 10.27
+     - 0.43
+     - 0.96
+     - 2.89
+     - 0
+   * - ss_rc_low
+     - 8.75
+     - 0.99
+     - 1.03
+     - -3.85
+     - 0
+   * - ff_rc_high
+     - 12.30
+     - 0.32
+     - 0.68
+     - 8.36
+     - 0
+
+No comparator fires after AZ at any crossing, and the delay varies by less than one count from
+dark to 0.5 V at each. The dark code follows the untrimmed slope: it is below code 1 where the
+slope is near 1.04 mV a count and above code 7 at ff_rc_high (0.68 mV a count). A die is trimmed
+at 27 C and 1.8 V at its own process corner, and the trimmed gain error was at most 0.34% at the
+three sign-off corners (run of 26f21fc), so these figures overstate the spread of a trimmed part.
+The trimmed slope was not run at the crossings. The row benches at the
+crossings still hold code 16, and finding D6 stays open until they run at the tester's code.
+
+8. Not yet run
 ==============
 
 The row bench has been run at ss_lv_hot alone, at commit 5e59bf5. Since commit 45d6ef4 it runs
