@@ -266,7 +266,8 @@ their fixes (E1 to E5).
      - Serious
      - *Open*: the delay bench prints the decision delay from dark to mid-scale on the bank's
        ramp. It varies by about one count over the levels and the corners, so the dark code's
-       shift comes from elsewhere (see the row runs at the crossings in doc/crossings.rst).
+       shift comes from elsewhere. At the ten crossings it follows the untrimmed slope of code 16
+       (doc/crossings.rst, section 7), and the power-up row adds the settling of VRS_AZ (E4).
      - ``delay.delay_dark_counts`` and the rest of benches/delay.sp; ``make crossings``.
    * - D7
      - Every comparator fired for about 11 counts right after AZ opened.
