@@ -273,7 +273,7 @@ their fixes (E1 to E5).
      - Every comparator fired for about 11 counts right after AZ opened.
      - Minor
      - PED rises one count after AZ opens (count 505). The band-limit switch XSo now opens on a
-       slow edge (XId4 L=4 um), since its charge kicked `out` by 90 mV at fast_hot and took X
+       slow edge (XId4 L=4 um), since its charge kicked ``out`` by 90 mV at fast_hot and took X
        below its auto-zero level, and the pedestal is 6.5 mV (doc/notes/col_cmp-az-flips.md).
      - ``delay.az_flips`` (row ``az_flips``, 0), met at every corner.
    * - E1
