@@ -16,7 +16,7 @@ build/rtl/row_logic: $(RTL) benches/logic/row_logic.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-# column core GDS and its extracted cells
+# GDS of the column's four cells and the picture's column cell, and the extracted cells
 layout:
 	python3 layout/column.py build/gds
 	python3 layout/extracted.py

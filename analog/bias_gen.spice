@@ -182,9 +182,9 @@ XMop           VB_OP        VB_OP        VSS          VSS          sky130_fd_pr_
 * ramp's 1.048 V span would otherwise reach the output stage's floor.
 * VRS_AZ is a tap of the same divider, 6.5 mV below VRS: the pedestal,
 * with the charge that X keeps when AZ opens, puts a dark column near code 3
-* (row bench). Mlevel is large for its flicker
-* noise, and the 20 pF on VRS and on VRS_AZ put the pole of the level near
-* 90 kHz, which keeps the noise of the leg off the ramp.
+* (row bench at trim code 16, first row after reset). Mlevel is large for
+* its flicker noise, and the 20 pF on VRS and on VRS_AZ put the pole of the
+* level near 90 kHz, which keeps the noise of the leg off the ramp.
 XMplev         lev_top      pbias        VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=4     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_level} m={n_level}
 XMplev_cas     VRS          pbias_cas    lev_top      VDD          sky130_fd_pr__pfet_01v8_lvt  W=1     L=2     ad=0.29  as=0.29  pd=2.58   ps=2.58   mult={n_level} m={n_level}
 XMlevel        VRS          level_gate   VSS          VSS          sky130_fd_pr__nfet_01v8      W=6     L=16    ad=1.74  as=1.74  pd=12.58  ps=12.58  mult={n_unit} m={n_unit}

@@ -40,7 +40,8 @@ The following table lists the findings on the plan.
      - A dark column fired near count 24, so 1.0 V needed count 1024 at nominal gain; at slow_cold
        untrimmed 1.0 V never fires and the tester's 0.9 V level clips and under-trims.
      - Serious
-     - The ramp starts 24 counts (LEAD) before code 0, so dark lands at code 4 +-3. The tester
+     - The ramp starts 24 counts (LEAD) before code 0, so dark lands at code 4 +-3 in the row
+       bench (trim code 16, first row after reset, passive loads on the other columns). The tester
        converts 0.1 V and 0.7 V and refuses a code of 1023 or an overflow. Untrimmed bench levels
        stop at 0.8 V.
      - ``row.dark_code`` (row ``dark_code``, 1 to 7) and ``row.columns_converted`` at every corner;
@@ -98,7 +99,8 @@ The following table lists the findings on the plan.
    * - M2
      - With a 4-code pedestal, inputs from about 1.019 V to 1.024 V clip at nominal gain.
      - Minor
-     - None in the circuit. The datasheet states the window (about -4 mV to 1.019 V).
+     - None in the circuit. The datasheet states the window and the conditions under which it
+       holds.
      - README.md, section 3.
    * - K1
      - The lumped aggressor column passes mult=62 to the kit devices' mult only, which scales
@@ -206,6 +208,12 @@ The following table lists the findings on changes made after the first circuits 
        The bias_gen budget of 80 uA is met at tt (79.8 uA).
      - ``row.first_row_columns_converted`` (row ``startup``) and ``kickback.vbn_row_drift_mv``
        (row ``vbn_row_drift``, within 2 mV), with the idle sinks as devices.
+   * - V2
+     - The datasheet left out the IREF shunt's return, the pixel drive, the black level's
+       conditions, the frame bench's line sources and the undrawn wiring between the column's cells.
+     - Minor
+     - Each stated with its condition.
+     - README.md, sections 1 to 3.
 
 5. Findings on the complete first circuit
 =========================================
@@ -297,7 +305,7 @@ their fixes (E1 to E5).
      - A power-up row that waits for VRS becomes about 20 us of simulation.
      - Serious
      - *Open*: no fast-settle mode of VRS yet.
-     - signoff/pending.
+     - signoff/pending, row ``vrs_settle``.
    * - E5
      - Low-impedance drive alone would need about 1.1 nF on VBN and as much on VCAS.
      - Minor

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# column.py: column core layout of the bank, SKY130
+# column.py: layout of the column's four cells, SKY130
 # ---------------------------------------------------------------------------
 import os
 import sys

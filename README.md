@@ -21,15 +21,17 @@ The signal chain of one column and the shared blocks are shown below.
                                                               |   auto-zeroed OTA, CS stage
                                        col_sbias -- held VB_TAIL, VB_CS, VREF (sampled, isolated)
 
- bias_gen   IREF (10 uA, board) -> VBN, VCAS, VB_TAIL, VB_CS, VREF, VRS, VRS_AZ, VB_OP, IRAMP (TRIM[4:0])
+ bias_gen   IREF (10 uA, board, shunt to AVSS) -> VBN, VCAS, VB_TAIL, VB_CS, VREF, VRS, VRS_AZ, VB_OP, IRAMP (TRIM[4:0])
  ramp_gen   IRAMP -> Miller integrator on 20 pF MIM, two-stage amplifier -> RAMP (256 columns)
  logic      seq (row phases), gray_cnt (10 bit, 160 MHz), col_latch x256, readout (clock-gated)
 ```
 
-The analog blocks are hand-written ngspice subcircuits under analog/, one block a file, and the
-column core is drawn by layout/column.py (gdstk). The levels column.spice and bank8.spice join the
-blocks with the bank's rails and lumped loads. The conversion control is synthesisable
-SystemVerilog under rtl/.
+The analog blocks are hand-written ngspice subcircuits under analog/, one block a file. The
+column's four cells (col_sink, col_cds, col_cmp, col_sbias) are drawn by layout/column.py (gdstk),
+and each passes DRC and LVS. The column cell places them in the 55 um pitch for the picture only,
+without the wiring between them, which column.spice estimates. The levels column.spice and
+bank8.spice join the blocks with the bank's rails and lumped loads. The conversion control is
+synthesisable SystemVerilog under rtl/.
 
 The row phases that seq decodes are given in the following table, in counts of 6.25 ns.
 
@@ -49,21 +51,25 @@ The row phases that seq decodes are given in the following table, in counts of 6
 The macro has two analog grounds. AVSS returns the comparators', ramp's and bias block's currents,
 and SVSS returns the 256 line currents (about 3.8 mA, which change with the image).
 
+IREF takes 10 uA from a source whose 1 Mohm shunt returns to AVSS, about 9.1 uA into the pin. The
+trim range covers this current only: a shunt returned to the supply raises the pin current beyond
+what the trim can take out at the fast corner.
+
 ## 2. Results
 
 The following table gives the figure of every row from the sign-off run
 `signoff run signoff/reaslope.toml` of commit 26f21fc, made by .ci/run on a clean clone in
-24.5 minutes (186 CPU-minutes) on 8 cores. Every figure is from the
-schematic: the column core is drawn and passes DRC and LVS (signoff/column.toml ended SIGNOFF PASS
-in the same run), but its extracted netlist is not yet simulated by these benches. "Worst" is the
-worst of the three corners (tt; slow_cold: ss, 1.62 V, -20 C; fast_hot: ff, 1.98 V, 85 C) and
+24.5 minutes (186 CPU-minutes) on 8 cores. Every figure is from the schematic. The column's four
+cells are drawn, and each passes DRC and LVS (signoff/column.toml ended SIGNOFF PASS in the same
+run). The column cell places them in the 55 um pitch for the picture only, without the wiring
+between them, which column.spice estimates. "Worst" is the worst of the three corners (tt; slow_cold: ss, 1.62 V, -20 C; fast_hot: ff, 1.98 V, 85 C) and
 "Where" is the corner that gave it, unless the row is judged at tt alone.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | row_tt | at most 20 | 13.74 | LSB | tt | met |
 | row_function | at least 8 | 8 | columns | every corner | met |
-| startup | at least 8 | 8 | columns | every corner | met |
+| startup | at least 8 | 8 | columns | every corner; trim code 16, first row after power-up, the other 248 columns as passive loads | met |
 | gain_error_trimmed | at most 2 | 0.340 | % FS | slow_cold | met |
 | victim_shift | at most 1 | 0.0317 | LSB | fast_hot | met |
 | victim_shift_stretch | at most 0.25 | 0.0317 | LSB | fast_hot | met (stretch) |
@@ -76,7 +82,7 @@ worst of the three corners (tt; slow_cold: ss, 1.62 V, -20 C; fast_hot: ff, 1.98
 | inl, inl_stretch, model_agreement | at most 2, 1, 2 |  | LSB |  | not built yet |
 | logic_bench, logic_reset | at most 0 |  |  |  | not built yet |
 | flow rows (routing, slack, period, derate) |  |  |  |  | not built yet |
-| dark_code | at least 1, at most 7 | 2 (3 at tt and fast_hot) | code | slow_cold | met |
+| dark_code | at least 1, at most 7 | 2 (3 at tt and fast_hot) | code | slow_cold; trim code 16, first row after reset, the other 248 columns as passive loads | met |
 | sink_current | at least 13.5 | 15.17 | uA | slow_cold | met |
 | bias_ratio | at most 5 | 1.97 | % | tt | met |
 | pgate_headroom | at least 0.7 | 0.823 | V | slow_cold | met |
@@ -90,8 +96,8 @@ worst of the three corners (tt; slow_cold: ss, 1.62 V, -20 C; fast_hot: ff, 1.98
 | control_lines | at most 0 | 0 | lines | every corner | met |
 | kickback_lumped | 61 to 63 | 62 |  | every corner | met |
 | vbn_row_drift | -2 to 2 | 0.287 | mV | fast_hot | met |
-| frame_line | at most 1 | 0.0546 | LSB | fast_hot | met |
-| frame_line_stretch | at most 0.25 | 0.0546 | LSB | fast_hot | met (stretch) |
+| frame_line | at most 1 | 0.0546 | LSB | fast_hot; with a 2 kohm source on each line | met |
+| frame_line_stretch | at most 0.25 | 0.0546 | LSB | fast_hot; with a 2 kohm source on each line | met (stretch); not met with the bench pixel (seen failing) |
 | az_flips | at most 0 | 0 | columns | every corner | met |
 | ramp_line | at most 1 | 0.422 | mV | fast_hot | met |
 
@@ -109,13 +115,29 @@ The longest single runs are the two decks of the row bench.
 ## 3. Input range
 
 The input is the pixel's reset level minus its signal level at the COL pin. One code is 1 mV at
-the trimmed slope. The ramp starts 24 counts before code 0, so that a dark column lands near code 3
-and offsets down to about -2 mV still convert. In the sign-off run of 26f21fc (schematic) the dark
-column read code 3 at tt, 2 at slow_cold and 3 at fast_hot in the converting row. The rest of this section is computed
-from the slope and the pedestal, not simulated. At nominal gain, inputs up to 1.019 V convert.
-Inputs from there to 1.024 V clip, and a column whose comparator never fires reads 1023 with its
-overflow flag. After trim (within 0.65%, plus drift) an input of 1.0 V lands at code 1016 or
-below.
+the trimmed slope. The ramp starts 24 counts before code 0, and the pedestal (VRS less VRS_AZ)
+sets the code at which a dark column lands.
+
+The benches drive the pixel's RST and SEL to 5 V through 2 kohm (hard reset). COL must stay above
+the sink's compliance, so a full-scale input needs a reset level at COL at least 1.024 V above it.
+The compliance is 0.35 V, the level at which the sink bench holds its current at every corner
+(row sink_current: 15.17 uA or more, the least at slow_cold, in the sign-off run of 26f21fc); the
+sink runs go no lower. The reset level at COL must therefore be 1.374 V or more. A reset from
+the pixel's own supply leaves too little room, and the top of the range is lost (seen failing).
+
+The dark code and the input window hold at trim code 16, in the first row after reset, with the
+other 248 columns as passive loads. In that row the pixels are reset about 3 us before the signal
+is sampled. There, in the sign-off run of 26f21fc (schematic), the dark column read code 3 at tt,
+2 at slow_cold and 3 at fast_hot. Computed from the slope and the pedestal, not simulated: at
+nominal gain, inputs up to 1.019 V convert, inputs from there to 1.024 V clip, and a column
+whose comparator never fires reads 1023 with its overflow flag.
+
+Outside those conditions the black level moves. A trimmed part's dark column was seen at code 0
+at slow_cold, so small negative offsets are lost there. Over a full row at 85 C the bench pixel's
+own junction leakage adds several mV of dark signal. With every column converting, the black
+level is higher and the input window shorter at the top. The first row after power-up converts
+with its black level several codes above later rows, because VRS_AZ is still settling when AZ
+opens (signoff/pending).
 
 ## 4. Commands
 
@@ -123,7 +145,7 @@ below.
 |---|---|
 | `make` | builds the logic and runs the row bench at typical, printing each column's input and code |
 | `make test` | what CI runs: the layout, the tests of the project's scripts, then `signoff run` on each configuration in signoff/ |
-| `make layout` | draws the column core into build/gds/ |
+| `make layout` | draws the column's four cells, and the column cell that places them for the picture, into build/gds/, and extracts the four cells |
 | `make fpn-corners` | the FPN bench's 30 mismatch samples at slow_cold and fast_hot, outside CI |
 | `make crossings` | the block benches and the row bench at the crossings of the specification's ranges, outside CI (doc/crossings.rst) |
 
@@ -137,4 +159,4 @@ PDK under $PDK_ROOT.
 - doc/design_review.rst: the findings of the design reviews, their fixes and the runs that cover them.
 - doc/notes/: one note for each design failure met, with its cause and fix.
 - doc/crossings.rst: the benches at the crossings of the specification's ranges, and FPN at the extreme corners.
-- doc/column_layout.png: the drawn column core, made by layout/plot.py.
+- doc/column_layout.png: the column's four drawn cells placed in the 55 um pitch, without the wiring between them, made by layout/plot.py.
