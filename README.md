@@ -61,9 +61,9 @@ The following table gives the figure of every row from the sign-off run
 `signoff run signoff/reaslope.toml` of commit 26f21fc, made by .ci/run on a clean clone in
 24.5 minutes (186 CPU-minutes) on 8 cores. Every figure is from the schematic. The column's four
 cells are drawn, and each passes DRC and LVS (signoff/column.toml ended SIGNOFF PASS in the same
-run). The column cell places them in the 55 um pitch for the picture only, without the wiring
-between them, which column.spice estimates. "Worst" is the worst of the three corners (tt; slow_cold: ss, 1.62 V, -20 C; fast_hot: ff, 1.98 V, 85 C) and
-"Where" is the corner that gave it, unless the row is judged at tt alone.
+run), but the wiring between them is not drawn (section 1). "Worst" is the worst of the three
+corners (tt; slow_cold: ss, 1.62 V, -20 C; fast_hot: ff, 1.98 V, 85 C) and "Where" is the corner
+that gave it, unless the row is judged at tt alone.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
