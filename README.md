@@ -51,9 +51,10 @@ The row phases that seq decodes are given in the following table, in counts of 6
 The macro has two analog grounds. AVSS returns the comparators', ramp's and bias block's currents,
 and SVSS returns the 256 line currents (about 3.8 mA, which change with the image).
 
-IREF takes 10 uA from a source whose 1 Mohm shunt returns to AVSS, about 9.1 uA into the pin. The
-trim range covers this current only: a shunt returned to the supply raises the pin current beyond
-what the trim can take out at the fast corner.
+IREF takes 10 uA from a source whose 1 Mohm shunt returns to AVSS, about 9.1 uA into the pin
+(9.13 to 9.16 uA over the three corners, benches/bias.sp on the schematic at commit 3faa0cd,
+doc/notes/bias_gen-reference.md). The trim range covers this current only: a shunt returned to
+the supply raises the pin current beyond what the trim can take out at the fast corner.
 
 ## 2. Results
 
