@@ -134,7 +134,8 @@ nominal gain, inputs up to 1.019 V convert, inputs from there to 1.024 V clip, a
 whose comparator never fires reads 1023 with its overflow flag.
 
 Outside those conditions the black level moves. A trimmed part's dark column was seen at code 0
-at slow_cold, so small negative offsets are lost there. Over a full row at 85 C the bench pixel's
+at slow_cold (schematic, at its trim code 24; that run is not recorded in this repository), so
+small negative offsets are lost there. Over a full row at 85 C the bench pixel's
 own junction leakage adds several mV of dark signal. With every column converting, the black
 level is higher and the input window shorter at the top. The first row after power-up converts
 with its black level several codes above later rows, because VRS_AZ is still settling when AZ
