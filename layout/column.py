@@ -206,8 +206,13 @@ class Row:
             block.rect(DIFF, x0, y0, x1, y1)
             block.rect(kind["implant"], x0 - 0.3, y0 - 0.125, x1 + 0.3, y1 + 0.125)
             if kind["extra"] is not None:
+                # hvi stops 0.2 um under the diffusion: it encloses the
+                # diffusion by 0.18 um or more (hvdifftap.22) and keeps 0.25 um
+                # or more to the tap strip, at least 0.45 um under the
+                # diffusion, where 0.18 um is the least (hvdifftap.23)
                 margin = 0.3
-                block.rect(kind["extra"], x0 - margin, y0 - 0.3, x1 + margin, y1 + PAD_GAP + 0.5)
+                below = 0.2 if kind["extra"] == HVI else 0.3
+                block.rect(kind["extra"], x0 - margin, y0 - below, x1 + margin, y1 + PAD_GAP + 0.5)
 
             # source/drain contacts
             position = x0
